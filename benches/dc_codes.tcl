@@ -1,0 +1,230 @@
+#!/usr/bin/env tclsh
+# Mean codes of the DC transfer
+
+package require Tcl 8.6
+
+namespace eval dc_codes {
+    variable settle 32
+    variable measured 64
+    variable before 0.3e-9
+}
+
+# read wrdata columns with a header line
+proc dc_codes::read_table {path} {
+    if {[file pathtype $path] ne "absolute" && [info exists ::env(SIGNOFF_DIR)]} {
+        set path [file join $::env(SIGNOFF_DIR) $path]
+    }
+    if {![file readable $path]} { error "no data file $path" }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    if {[llength $lines] < 3} { error "too few lines in $path" }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set rows {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $names]} {
+            error "line $number of $path has [llength $fields] fields, not [llength $names]"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field]} { error "line $number of $path: '$field' is no number" }
+        }
+        lappend rows $fields
+    }
+    return [list $names $rows]
+}
+
+proc dc_codes::column {names wanted} {
+    foreach name [list $wanted "v($wanted)"] {
+        set index [lsearch -exact $names $name]
+        if {$index >= 0} { return $index }
+    }
+    error "no column $wanted"
+}
+
+# rising crossings of the clock, interpolated
+proc dc_codes::rising_edges {rows clock_index threshold} {
+    set edges {}
+    set previous [lindex $rows 0]
+    foreach row [lrange $rows 1 end] {
+        set v0 [lindex $previous $clock_index]
+        set v1 [lindex $row $clock_index]
+        if {$v0 < $threshold && $v1 >= $threshold} {
+            set t0 [lindex $previous 0]
+            set t1 [lindex $row 0]
+            lappend edges [expr {$t0 + ($threshold - $v0) / ($v1 - $v0) * ($t1 - $t0)}]
+        }
+        set previous $row
+    }
+    return $edges
+}
+
+# value of one column at a time, interpolated
+proc dc_codes::value_at {rows index time} {
+    set low 0
+    set high [expr {[llength $rows] - 1}]
+    if {$time <= [lindex $rows $low 0] || $time >= [lindex $rows $high 0]} {
+        error "time $time lies outside the data"
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $rows $middle 0] <= $time} { set low $middle } else { set high $middle }
+    }
+    set t0 [lindex $rows $low 0]
+    set t1 [lindex $rows $high 0]
+    set v0 [lindex $rows $low $index]
+    set v1 [lindex $rows $high $index]
+    return [expr {$v0 + ($time - $t0) / ($t1 - $t0) * ($v1 - $v0)}]
+}
+
+# unit pattern held before each clock edge, with the edge that decided it
+proc dc_codes::patterns {names rows} {
+    variable before
+    set clock_index [column $names clk]
+    set high 0.0
+    foreach row $rows { set high [expr {max($high, [lindex $row $clock_index])}] }
+    if {$high <= 0} { error "the clock never rises" }
+    set threshold [expr {$high / 2.0}]
+    set unit_columns {}
+    foreach unit {0 1 2 3} { lappend unit_columns [column $names d$unit] }
+    set result {}
+    set decision ""
+    foreach edge [rising_edges $rows $clock_index $threshold] {
+        set time [expr {$edge - $before}]
+        set made $decision
+        set decision $edge
+        if {$made eq "" || $time <= [lindex $rows 0 0]} continue
+        set pattern {}
+        foreach index $unit_columns {
+            lappend pattern [expr {[value_at $rows $index $time] > $threshold ? 1 : 0}]
+        }
+        lappend result [list $made $pattern]
+    }
+    return $result
+}
+
+proc dc_codes::popcount {pattern} {
+    return [tcl::mathop::+ {*}$pattern]
+}
+
+# start of a cyclic run of ones, or -1
+proc dc_codes::run_start {pattern} {
+    set count [popcount $pattern]
+    for {set start 0} {$start < 4} {incr start} {
+        set run {0 0 0 0}
+        for {set i 0} {$i < $count} {incr i} { lset run [expr {($start + $i) % 4}] 1 }
+        if {$run eq $pattern} { return $start }
+    }
+    return -1
+}
+
+# decisions whose units do not start at the previous pointer plus code
+proc dc_codes::rotation_errors {patterns} {
+    set errors 0
+    set pointer -1
+    foreach pattern $patterns {
+        set count [popcount $pattern]
+        set start -1
+        if {$count > 0 && $count < 4} {
+            set start [run_start $pattern]
+            if {$start < 0 || ($pointer >= 0 && $start != $pointer)} { incr errors }
+        }
+
+        # follow the logic, which advances by the count alone
+        if {$pointer >= 0} {
+            set pointer [expr {($pointer + $count) % 4}]
+        } elseif {$start >= 0} {
+            set pointer [expr {($start + $count) % 4}]
+        }
+    }
+    return $errors
+}
+
+# mean code over the measured clocks after a step
+proc dc_codes::mean_after {timed_patterns step} {
+    variable settle
+    variable measured
+    set codes {}
+    foreach item $timed_patterns {
+        lassign $item decided pattern
+        if {$decided > $step} { lappend codes [popcount $pattern] }
+    }
+    if {[llength $codes] < $settle + $measured} {
+        error "only [llength $codes] clocks after the step at $step"
+    }
+    set window [lrange $codes $settle [expr {$settle + $measured - 1}]]
+    return [expr {double([tcl::mathop::+ {*}$window]) / $measured}]
+}
+
+proc dc_codes::number {text} {
+    if {![regexp {^([-+0-9.eE]+)([munp]?)$} $text -> value unit] || ![string is double -strict $value]} {
+        error "'$text' is no time"
+    }
+    set scale [dict get {"" 1.0 m 1e-3 u 1e-6 n 1e-9 p 1e-12} $unit]
+    return [expr {$value * $scale}]
+}
+
+# figures from a data file and steps given as TIME:IDEAL_CODE
+proc dc_codes::figures {path steps} {
+    if {[llength $steps] == 0} { error "no steps given" }
+    lassign [read_table $path] names rows
+    set timed [patterns $names $rows]
+    set first [number [lindex [split [lindex $steps 0] :] 0]]
+    set after_first {}
+    foreach item $timed {
+        if {[lindex $item 0] > $first} { lappend after_first [lindex $item 1] }
+    }
+    set figures [dict create]
+    set worst 0.0
+    foreach step $steps {
+        lassign [split $step :] time ideal
+        if {![string is double -strict $ideal]} { error "'$step' has no ideal code" }
+        set mean [mean_after $timed [number $time]]
+        set error [expr {($mean - $ideal) / 2.0 * 100.0}]
+        set label [string map {. p - m} [format %g $ideal]]
+        dict set figures mean_code_$label [format %.5f $mean]
+        dict set figures error_code${label}_pct [format %.4f $error]
+        set worst [expr {max($worst, abs($error))}]
+    }
+    dict set figures error_pct [format %.4f $worst]
+    dict set figures rotation_errors [rotation_errors $after_first]
+    return $figures
+}
+
+# end codes among the measured clocks after a time
+proc dc_codes::end_codes {path time} {
+    variable measured
+    lassign [read_table $path] names rows
+    set start [number $time]
+    set codes {}
+    foreach item [patterns $names $rows] {
+        lassign $item decided pattern
+        if {$decided > $start} { lappend codes [popcount $pattern] }
+    }
+    if {[llength $codes] < $measured} { error "only [llength $codes] clocks after $time" }
+    set count 0
+    foreach code [lrange $codes 0 [expr {$measured - 1}]] {
+        if {$code == 0 || $code == 4} { incr count }
+    }
+    return [dict create end_codes $count]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "dc_codes.tcl"} {
+    lassign $argv data mode
+    set usage "usage: dc_codes.tcl DATA steps TIME:IDEAL_CODE ... | dc_codes.tcl DATA ends TIME"
+    switch -- $mode {
+        steps { set command [list dc_codes::figures $data [lrange $argv 2 end]] }
+        ends {
+            if {[llength $argv] != 3} { puts stderr $usage; exit 2 }
+            set command [list dc_codes::end_codes $data [lindex $argv 2]]
+        }
+        default { puts stderr $usage; exit 2 }
+    }
+    if {[catch $command result]} {
+        puts stderr "dc_codes: $result"
+        exit 1
+    }
+    dict for {name value} $result { puts "$name = $value" }
+}

@@ -1,0 +1,56 @@
+tourdwa DC transfer on transistors
+
+.include $ROOT/spice/loop_filter.spice
+.include $ROOT/spice/channel.spice
+.include $ROOT/spice/quantizer.spice
+.include $ROOT/spice/tourdwa.spice
+
+xdut vdd 0 inp inn vref clk pd dwa_en code0 code1 code2 tourdwa
+
+* supply
+vdd vdd 0 {vdd}
+
+* reference through its bench filter
+vref_source vref_source 0 0.3
+rref vref_source vref 1k
+cref vref 0 100n
+
+* inputs, -0.5, 0 and +0.5 of full scale
+vinp inp_source 0 pwl(0 0.40 400n 0.40 401n 0.25 880n 0.25 881n 0.40 1360n 0.40 1361n 0.55)
+vinn inn_source 0 pwl(0 0.40 400n 0.40 401n 0.55 880n 0.55 881n 0.40 1360n 0.40 1361n 0.25)
+rinp inp_source inp 100
+rinn inn_source inn 100
+
+* clock, 200 MHz through 50 ohm
+vclk clk_source 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
+rclk clk_source clk 50
+
+* power-down released early, DWA on
+vpd pd_source 0 pwl(0 {vdd} 20n {vdd} 20.05n 0)
+rpd pd_source pd 1k
+vdwa dwa_en 0 {vdd}
+
+.control
+set num_threads=1
+save v(clk) v(vdd) v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) i(vdd)
+tran 20p 1842n
+
+* supply power over the measured part
+let supply_power = -v(vdd) * i(vdd)
+meas tran average_power avg supply_power from=400n to=1840n
+let power_mw = average_power * 1e3
+print power_mw
+
+* unit lines for the code measurement
+linearize v(clk) v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3)
+let d0 = v(xdut.d0)
+let d1 = v(xdut.d1)
+let d2 = v(xdut.d2)
+let d3 = v(xdut.d3)
+let clk = v(clk)
+set wr_singlescale
+set wr_vecnames
+wrdata dc_codes.txt clk d0 d1 d2 d3
+.endc
+
+.end

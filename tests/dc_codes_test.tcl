@@ -1,0 +1,162 @@
+#!/usr/bin/env tclsh
+# Tests of the DC code measurement
+
+package require tcltest
+namespace import tcltest::*
+source [file join [file dirname [info script]] .. benches dc_codes.tcl]
+
+set period 5e-9
+set vdd 1.2
+
+# write a wrdata-like table, one unit pattern per clock
+proc write_codes {path patterns {header "time v(clk) v(d0) v(d1) v(d2) v(d3)"}} {
+    global period vdd
+    set channel [open $path w]
+    puts $channel $header
+    set previous {0 0 0 0}
+    set k 0
+    foreach pattern [concat $patterns [list {0 0 0 0}]] {
+        set start [expr {$k * $period}]
+        foreach {offset clock units} [list 0.0 0 $previous 0.05e-9 1 $previous 0.49e-9 1 $previous \
+                0.51e-9 1 $pattern 2.5e-9 1 $pattern 2.55e-9 0 $pattern 4.9e-9 0 $pattern] {
+            set row [list [expr {$start + $offset}] [expr {$clock * $vdd}]]
+            foreach unit $units { lappend row [expr {$unit * $vdd}] }
+            puts $channel $row
+        }
+        set previous $pattern
+        incr k
+    }
+    close $channel
+}
+
+# thermometer runs that rotate as the pointer logic rotates them
+proc rotating {codes {pointer 0}} {
+    set result {}
+    foreach code $codes {
+        set pattern {0 0 0 0}
+        for {set i 0} {$i < $code} {incr i} { lset pattern [expr {($pointer + $i) % 4}] 1 }
+        lappend result $pattern
+        set pointer [expr {($pointer + $code) % 4}]
+    }
+    return $result
+}
+
+proc repeat_code {code count} { return [lrepeat $count $code] }
+
+set data [file join [temporaryDirectory] codes.txt]
+
+test exact-codes {three windows at their ideal codes give zero error} -body {
+    set codes [concat [repeat_code 0 4] [repeat_code 1 100] [repeat_code 2 100] [repeat_code 3 100]]
+    write_codes $data [rotating $codes]
+    set f [dc_codes::figures $data {20n:1 520n:2 1020n:3}]
+    list [dict get $f error_pct] [dict get $f mean_code_1] [dict get $f mean_code_3] [dict get $f rotation_errors]
+} -result {0.0000 1.00000 3.00000 0}
+
+test half-code-low {a mean of 0.75 against 1 is -12.5 % of full scale} -body {
+    set window [concat [repeat_code 1 48] [repeat_code 0 16]]
+    set codes [concat [repeat_code 0 4] [repeat_code 1 32] $window [repeat_code 1 20]]
+    write_codes $data [rotating $codes]
+    set f [dc_codes::figures $data {20n:1}]
+    list [dict get $f mean_code_1] [dict get $f error_code1_pct] [dict get $f error_pct]
+} -result {0.75000 -12.5000 12.5000}
+
+test high-sign {a mean of 2.5 against 2 is +25 % of full scale} -body {
+    set window [concat [repeat_code 3 32] [repeat_code 2 32]]
+    set codes [concat [repeat_code 0 4] [repeat_code 2 32] $window [repeat_code 2 20]]
+    write_codes $data [rotating $codes]
+    dict get [dc_codes::figures $data {20n:2}] error_code2_pct
+} -result {25.0000}
+
+test worst-either-order {the worst window is found in both orders} -body {
+    set low [concat [repeat_code 1 32] [repeat_code 1 60] [repeat_code 0 4] [repeat_code 1 10]]
+    set high [concat [repeat_code 2 32] [repeat_code 2 62] [repeat_code 3 2] [repeat_code 2 10]]
+    set first [concat [repeat_code 0 4] $low $high]
+    set second [concat [repeat_code 0 4] $high $low]
+    write_codes $data [rotating $first]
+    set a [dict get [dc_codes::figures $data {20n:1 560n:2}] error_pct]
+    write_codes $data [rotating $second]
+    set b [dict get [dc_codes::figures $data {20n:2 560n:1}] error_pct]
+    list $a $b
+} -result {3.1250 3.1250}
+
+test settling-skipped {codes in the 32 settling clocks do not count} -body {
+    set codes [concat [repeat_code 0 4] [repeat_code 4 32] [repeat_code 2 70]]
+    write_codes $data [rotating $codes]
+    dict get [dc_codes::figures $data {20n:2}] error_pct
+} -result {0.0000}
+
+test sampled-before-edge {each code is the pattern held before the edge} -body {
+    set codes [concat [repeat_code 0 4] [repeat_code 1 32] [repeat_code 2 63] [repeat_code 4 10]]
+    write_codes $data [rotating $codes]
+    dict get [dc_codes::figures $data {20n:2}] mean_code_2
+} -result {2.03125}
+
+test rotation-error {each run that starts at the wrong unit counts once} -body {
+    set patterns [rotating [concat [repeat_code 0 4] [repeat_code 1 50]]]
+    lset patterns 30 {0 0 0 1}
+    lset patterns 41 {0 0 1 0}
+    write_codes $data $patterns
+    dc_codes::rotation_errors [lmap item [dc_codes::patterns {*}[dc_codes::read_table $data]] {lindex $item 1}]
+} -result {2}
+
+test broken-run {a pattern that is no cyclic run counts} -body {
+    dc_codes::rotation_errors {{1 0 0 0} {0 1 0 1} {0 0 0 1}}
+} -result {1}
+
+test steady-rotation {a steady code of 2 rotates by two} -body {
+    dc_codes::rotation_errors [rotating [repeat_code 2 20] 1]
+} -result {0}
+
+test missing-file {a missing file fails} -body {
+    dc_codes::figures [file join [temporaryDirectory] none.txt] {20n:1}
+} -returnCodes error -match glob -result {no data file*}
+
+test garbled-line {a garbled line fails} -body {
+    write_codes $data [rotating [repeat_code 1 120]]
+    set channel [open $data a]
+    puts $channel "1e-6 1.2 x 0 0 0"
+    close $channel
+    dc_codes::figures $data {20n:1}
+} -returnCodes error -match glob -result {*is no number}
+
+test missing-column {a missing unit column fails} -body {
+    write_codes $data [rotating [repeat_code 1 120]] "time v(clk) v(d0) v(d1) v(d2) v(d9)"
+    dc_codes::figures $data {20n:1}
+} -returnCodes error -result {no column d3}
+
+test short-run {a run too short for the window fails} -body {
+    write_codes $data [rotating [repeat_code 1 60]]
+    dc_codes::figures $data {20n:1}
+} -returnCodes error -match glob -result {only * clocks after the step*}
+
+test bad-step {a step without its ideal code fails} -body {
+    write_codes $data [rotating [repeat_code 1 120]]
+    dc_codes::figures $data {20n}
+} -returnCodes error -match glob -result {*has no ideal code}
+
+test end-codes {end codes are counted in the 64 clocks after the time} -body {
+    set codes [concat [repeat_code 4 40] [repeat_code 0 3] [repeat_code 2 58] [repeat_code 4 3] [repeat_code 0 10]]
+    write_codes $data [rotating $codes]
+    dc_codes::end_codes $data 200n
+} -result {end_codes 6}
+
+test end-codes-short {a run too short for the end-code window fails} -body {
+    write_codes $data [rotating [repeat_code 2 50]]
+    dc_codes::end_codes $data 20n
+} -returnCodes error -match glob -result {only * clocks after 20n}
+
+test command-line {the command line prints figures and fails on bad input} -body {
+    set codes [concat [repeat_code 0 4] [repeat_code 1 100]]
+    write_codes $data [rotating $codes]
+    set script [file join [file dirname [info script]] .. benches dc_codes.tcl]
+    set good [exec tclsh $script $data steps 20n:1]
+    set bad [catch {exec tclsh $script $data steps 20n} message]
+    list [lindex [split $good \n] end] $bad
+} -result {{rotation_errors = 0} 1}
+
+file delete $data
+set failed $tcltest::numTests(Failed)
+set passed $tcltest::numTests(Passed)
+cleanupTests
+puts "dc_codes: $passed passed, $failed failed"
+exit [expr {$failed != 0}]
