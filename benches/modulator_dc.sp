@@ -16,8 +16,11 @@ rref vref_source vref 1k
 cref vref 0 100n
 
 * inputs, -0.5, 0 and +0.5 of full scale
-vinp inp_source 0 pwl(0 0.40 400n 0.40 401n 0.25 880n 0.25 881n 0.40 1360n 0.40 1361n 0.55)
-vinn inn_source 0 pwl(0 0.40 400n 0.40 401n 0.55 880n 0.55 881n 0.40 1360n 0.40 1361n 0.25)
+* The first input is there from the start, because the DAC bias takes over
+* 100 ns to settle after power-down release and a step before that overloads
+* the loop.
+vinp inp_source 0 pwl(0 0.25 740n 0.25 741n 0.40 1220n 0.40 1221n 0.55)
+vinn inn_source 0 pwl(0 0.55 740n 0.55 741n 0.40 1220n 0.40 1221n 0.25)
 rinp inp_source inp 100
 rinn inn_source inn 100
 
@@ -33,11 +36,11 @@ vdwa dwa_en 0 {vdd}
 .control
 set num_threads=1
 save v(clk) v(vdd) v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) i(vdd)
-tran 20p 1842n
+tran 0.1n 1702n
 
 * supply power over the measured part
 let supply_power = -v(vdd) * i(vdd)
-meas tran average_power avg supply_power from=400n to=1840n
+meas tran average_power avg supply_power from=260n to=1700n
 let power_mw = average_power * 1e3
 print power_mw
 

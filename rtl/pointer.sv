@@ -50,9 +50,6 @@ module pointer (
   end
 
   // select for the channel that samples next
-  always_comb begin
-    sel_next = 4'b0001;
-    if (enable) sel_next = 4'b0001 << next_p;
-  end
+  assign sel_next = enable ? 4'b0001 << next_p : 4'b0001;
 
 endmodule

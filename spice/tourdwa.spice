@@ -19,12 +19,14 @@ xquantizer v2p v2n ilad vcmr cka ckb lea leb sel0 sel1 sel2 sel3 d0 db0 d1 db1 d
 xclock clk pd cka ckb lea leb clk_logic vsw vdd vss clock_gen
 
 * pointer logic, co-simulated
+* The input bridges have no unknown band, because an edge through an unknown
+* state is two rising edges to the logic.
 * The output delay is the full logic budget from D to SEL_NEXT, so the
 * reference switches see the slowest logic that the timing allows.
 alogic_in [clk_logic pd dwa_en d0 d1 d2 d3] [lclk lpd len ld0 ld1 ld2 ld3] logic_input
 alogic [lclk lpd len ld0 ld1 ld2 ld3] [ls0 ls1 ls2 ls3 lc0 lc1 lc2] pointer_logic
 alogic_out [ls0 ls1 ls2 ls3 lc0 lc1 lc2] [sel0_drive sel1_drive sel2_drive sel3_drive code0 code1 code2] logic_output
-.model logic_input adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p)
+.model logic_input adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
 .model pointer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/pointer.vvp"] delay=1.5n
 .model logic_output dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p)
 

@@ -1,0 +1,79 @@
+SR latch behind one comparator of each channel
+
+vdd vdd 0 {vdd}
+vpd pd 0 0
+
+* Clock at 200 MHz through 50 ohm, channel clocks from the clock generator
+vclk clk_src 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
+rclk clk_src clk 50
+xclock clk pd cka ckb lea leb clk_logic vsw vdd 0 clock_gen
+
+* Input of +-20 mV, alternating with holds, through 1 kohm
+vinp inp_src 0 pwl(0n 0.31 4n 0.31 4.05n 0.29 9n 0.29 9.05n 0.31 14n 0.31 14.05n 0.29 19n 0.29 19.05n 0.29 24n 0.29 24.05n 0.31 29n 0.31 29.05n 0.29 34n 0.29 34.05n 0.31 39n 0.31 39.05n 0.31 44n 0.31 44.05n 0.31 49n 0.31 49.05n 0.29 54n 0.29 54.05n 0.29)
+vinn inn_src 0 pwl(0n 0.29 4n 0.29 4.05n 0.31 9n 0.31 9.05n 0.29 14n 0.29 14.05n 0.31 19n 0.31 19.05n 0.31 24n 0.31 24.05n 0.29 29n 0.29 29.05n 0.31 34n 0.31 34.05n 0.29 39n 0.29 39.05n 0.29 44n 0.29 44.05n 0.29 49n 0.29 49.05n 0.31 54n 0.31 54.05n 0.31)
+rinp inp_src inp 1k
+rinn inn_src inn 1k
+vtap tap_src 0 0.3
+rtap tap_src tap 2k
+
+* Comparator i of channel A and of channel B, zero threshold
+xcompa inp inn tap tap cka a_p a_n vsw 0 strongarm
+xcompb inp inn tap tap ckb b_p b_n vsw 0 strongarm
+
+* Latch under test
+xlatch a_p a_n b_p b_n d db vsw 0 sr_latch
+
+* Loads: DAC unit switches, C_eld, logic input and 20 fF of wiring each
+xunit d db dacp dacn pbias nbias pd vdd 0 dac_unit
+vdacp dacp 0 0.4
+vdacn dacn 0 0.4
+cd d 0 35f
+cdb db 0 30f
+rpb pbias_src pbias 10k
+rnb nbias_src nbias 10k
+vpb pbias_src 0 {vdd-0.62}
+vnb nbias_src 0 0.52
+
+.control
+set num_threads=1
+save a_p a_n b_p b_n d db vsw cka ckb
+tran 2p 61n 0 5p
+let half = 0.5*v(vsw)[0]
+let setin = max(v(a_p), v(b_p))
+let resetin = max(v(a_n), v(b_n))
+let channel = max(v(cka), v(ckb))
+
+* Time sets at edges 2 and 5 and resets at edges 3 and 6, one of each per channel
+meas tran s2in when setin=$&half rise=1 td=10.9n
+meas tran s2ck when channel=$&half rise=1 td=10.9n
+meas tran s2d when v(d)=$&half rise=1 td=10.9n
+meas tran s5in when setin=$&half rise=1 td=25.9n
+meas tran s5ck when channel=$&half rise=1 td=25.9n
+meas tran s5d when v(d)=$&half rise=1 td=25.9n
+meas tran r3in when resetin=$&half rise=1 td=15.9n
+meas tran r3ck when channel=$&half rise=1 td=15.9n
+meas tran r3d when v(d)=$&half fall=1 td=15.9n
+meas tran r6in when resetin=$&half rise=1 td=30.9n
+meas tran r6ck when channel=$&half rise=1 td=30.9n
+meas tran r6d when v(d)=$&half fall=1 td=30.9n
+let delay_ps = 1e12*max(max(s2d - s2in, s5d - s5in), max(r3d - r3in, r6d - r6in))
+let decision_ps = 1e12*max(max(s2d - s2ck, s5d - s5ck), max(r3d - r3ck, r6d - r6ck))
+
+* Check each decision 1 ns after it, 2.3 ns after its clock edge
+compose expect values 1 0 1 0 0 1 0 1 1 1 0 0
+let errors = 0
+let k = 0
+while k < 12
+  let at = 3.3n + 5n*k
+  meas tran vd find v(d) at=$&at
+  meas tran vdb find v(db) at=$&at
+  meas tran vs find v(vsw) at=$&at
+  let bad = ((vd gt 0.5*vs) ne expect[k]) or ((vd gt 0.5*vs) eq (vdb gt 0.5*vs))
+  let errors = errors + bad
+  unlet vd
+  unlet vdb
+  let k = k + 1
+end
+print delay_ps decision_ps errors
+.endc
+.end

@@ -1,0 +1,107 @@
+comparator thresholds on the ladder
+
+.include $ROOT/spice/channel.spice
+
+* supplies
+vdd vdd 0 {vdd}
+vsw vsw 0 {vdd}
+
+* The bias block's PMOS mirror is a 200 uA source with 50 fF of drain capacitance.
+ilad vdd iin 200u
+clad iin 0 50f
+xladder iin tap0 tap1 tap2 tap3 vcmr 0 ladder
+
+* Step V2 by 1 mV a clock through 40 mV around each nominal threshold, which
+* covers the ladder's spread, moving in the middle of reset. Step n is
+* sampled by the edge at 3 ns + 5 ns * n.
+bstep vd 0 v = {-0.15 + 0.1*floor(max(floor((time - 1.75n)/5n), 0)/40) - 19.5m
++ + 1m*(max(floor((time - 1.75n)/5n), 0) - 40*floor(max(floor((time - 1.75n)/5n), 0)/40))}
+ecm cm 0 vcmr 0 1
+ev2p v2ps cm vd 0 0.5
+ev2n v2ns cm vd 0 -0.5
+rv2p v2ps v2p 1k
+rv2n v2ns v2n 1k
+
+* OTA2's output stage and C2 hold V2 with about 500 fF a side.
+cv2p v2p 0 500f
+cv2n v2n 0 500f
+
+* clock and pointer 0, latch transparent
+vclk clk0 0 pulse(0 {vdd} 2.975n 50p 50p 2.45n 5n)
+rclk clk0 clk 100
+vle le0 0 {vdd}
+rle le0 le 100
+vhigh high0 0 {vdd}
+rhigh high0 high 2k
+rlow low 0 2k
+
+xch v2p v2n tap0 tap1 tap2 tap3 high low low low clk le outp0 outn0 outp1 outn1 outp2 outn2 outp3 outn3 vsw 0 channel
+
+* estimated wire loads, 20 fF on routed nets and 10 fF on each reference line
+cw0 tap0 0 20f
+cw1 tap1 0 20f
+cw2 tap2 0 20f
+cw3 tap3 0 20f
+cw0p xch.refp0 0 10f
+cw0n xch.refn0 0 10f
+cw1p xch.refp1 0 10f
+cw1n xch.refn1 0 10f
+cw2p xch.refp2 0 10f
+cw2n xch.refn2 0 10f
+cw3p xch.refp3 0 10f
+cw3n xch.refn3 0 10f
+
+* SR latch inputs
+cloadp0 outp0 0 8f
+cloadn0 outn0 0 8f
+cloadp1 outp1 0 8f
+cloadn1 outn1 0 8f
+cloadp2 outp2 0 8f
+cloadn2 outn2 0 8f
+cloadp3 outp3 0 8f
+cloadn3 outn3 0 8f
+
+.save vsw vd tap0 tap1 tap2 tap3 outp0 outp1 outp2 outp3
+.control
+set num_threads=1
+tran 5n 805n
+
+* sample each decision 2 ns after its edge
+linearize vsw vd tap0 tap1 tap2 tap3 outp0 outp1 outp2 outp3
+
+* take the static thresholds from the operating point
+let vh = v(vsw)[0]/2
+let th0 = v(tap0)[0] - v(tap3)[0]
+let th1 = v(tap1)[0] - v(tap2)[0]
+let th2 = -th1
+let th3 = -th0
+
+* count the low decisions in each comparator's own 40 steps
+let threshold_error_pct = 0
+let offset_mv = 0
+let inrange = 1
+foreach k 0 1 2 3
+  let start = (200*$k + 2.5)*1e-9
+  let inside = (time gt start) and (time lt start + 200e-9)
+  let low = mean(inside*(v(outp$k) lt vh))*length(time)
+  let trip = -0.15 + 0.1*$k - 20e-3 + 1e-3*low
+  let error = abs(trip - th$k)
+  let offset_mv = (offset_mv + error*1e3 + abs(offset_mv - error*1e3))/2
+  let pct = 100*error/abs(th$k)
+  let threshold_error_pct = (threshold_error_pct + pct + abs(threshold_error_pct - pct))/2
+  if (low lt 0.5) or (low gt 39.5)
+    let inrange = 0
+  end
+  let trip$k = trip
+end
+
+* An out-of-range trip leaves the figures unprinted, so the row fails.
+if inrange eq 1
+  print threshold_error_pct offset_mv
+else
+  echo "a trip point lies outside its 40 mV search range"
+end
+print trip0 trip1 trip2 trip3 th0 th1
+.endc
+
+.end

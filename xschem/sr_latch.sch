@@ -1,0 +1,87 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {SR latch} 0 -300 0 0 0.6 0.6 {}
+C {ipin.sym} 40 -200 0 0 {name=p100 lab=a_p}
+C {ipin.sym} 150 -200 0 0 {name=p101 lab=a_n}
+C {ipin.sym} 260 -200 0 0 {name=p102 lab=b_p}
+C {ipin.sym} 370 -200 0 0 {name=p103 lab=b_n}
+C {opin.sym} 480 -200 0 0 {name=p104 lab=d}
+C {opin.sym} 590 -200 0 0 {name=p105 lab=db}
+C {iopin.sym} 700 -200 0 0 {name=p106 lab=vdd}
+C {iopin.sym} 810 -200 0 0 {name=p107 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=M1 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 70 0 1 {name=l1 sig_type=std_logic lab=q}
+C {lab_pin.sym} 80 100 0 0 {name=l2 sig_type=std_logic lab=a_n}
+C {lab_pin.sym} 120 130 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 100 0 1 {name=l4 sig_type=std_logic lab=vss}
+T {outruns the 2u feedback PMOS} 40 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 100 0 0 {name=M2 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 70 0 1 {name=l5 sig_type=std_logic lab=q}
+C {lab_pin.sym} 340 100 0 0 {name=l6 sig_type=std_logic lab=b_n}
+C {lab_pin.sym} 380 130 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 100 0 1 {name=l8 sig_type=std_logic lab=vss}
+T {outruns the 2u feedback PMOS} 300 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 100 0 0 {name=M3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 70 0 1 {name=l9 sig_type=std_logic lab=q}
+C {lab_pin.sym} 600 100 0 0 {name=l10 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 640 130 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 640 100 0 1 {name=l12 sig_type=std_logic lab=vss}
+T {only holds q low} 560 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 100 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 900 130 0 1 {name=l13 sig_type=std_logic lab=q}
+C {lab_pin.sym} 860 100 0 0 {name=l14 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 900 70 0 1 {name=l15 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 900 100 0 1 {name=l16 sig_type=std_logic lab=vdd}
+T {single device, no input stack, for speed} 820 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 100 0 0 {name=M5 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1160 70 0 1 {name=l17 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1120 100 0 0 {name=l18 sig_type=std_logic lab=a_p}
+C {lab_pin.sym} 1160 130 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1160 100 0 1 {name=l20 sig_type=std_logic lab=vss}
+T {outruns the 2u feedback PMOS} 1080 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 100 0 0 {name=M6 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 70 0 1 {name=l21 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1380 100 0 0 {name=l22 sig_type=std_logic lab=b_p}
+C {lab_pin.sym} 1420 130 0 1 {name=l23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 100 0 1 {name=l24 sig_type=std_logic lab=vss}
+T {outruns the 2u feedback PMOS} 1340 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 320 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 290 0 1 {name=l25 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 80 320 0 0 {name=l26 sig_type=std_logic lab=q}
+C {lab_pin.sym} 120 350 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 320 0 1 {name=l28 sig_type=std_logic lab=vss}
+T {only holds qb low} 40 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 320 0 0 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 350 0 1 {name=l29 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 340 320 0 0 {name=l30 sig_type=std_logic lab=q}
+C {lab_pin.sym} 380 290 0 1 {name=l31 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 380 320 0 1 {name=l32 sig_type=std_logic lab=vdd}
+T {single device, no input stack, for speed} 300 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 320 0 0 {name=M9 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 350 0 1 {name=l33 sig_type=std_logic lab=d}
+C {lab_pin.sym} 600 320 0 0 {name=l34 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 640 290 0 1 {name=l35 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 640 320 0 1 {name=l36 sig_type=std_logic lab=vdd}
+T {drives switches, C_eld and logic} 560 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 320 0 0 {name=M10 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 290 0 1 {name=l37 sig_type=std_logic lab=d}
+C {lab_pin.sym} 860 320 0 0 {name=l38 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 900 350 0 1 {name=l39 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 900 320 0 1 {name=l40 sig_type=std_logic lab=vss}
+T {drives switches, C_eld and logic} 820 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 320 0 0 {name=M11 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1160 350 0 1 {name=l41 sig_type=std_logic lab=db}
+C {lab_pin.sym} 1120 320 0 0 {name=l42 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1160 290 0 1 {name=l43 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1160 320 0 1 {name=l44 sig_type=std_logic lab=vdd}
+T {drives switches, C_eld and logic} 1080 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 320 0 0 {name=M12 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 290 0 1 {name=l45 sig_type=std_logic lab=db}
+C {lab_pin.sym} 1380 320 0 0 {name=l46 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1420 350 0 1 {name=l47 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 320 0 1 {name=l48 sig_type=std_logic lab=vss}
+T {drives switches, C_eld and logic} 1340 370 0 0 0.2 0.2 {}
