@@ -78,7 +78,88 @@ C_ff and the excess-loop-delay path through C_eld from the latched code lines.
 Results
 -------
 
-DATASHEET_TABLE
+Figures from one run of ``make test`` on a clean clone of the project, on
+schematic transistors. The worst corner is named where a row runs at several.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Figure
+     - Limit
+     - Where
+   * - DC transfer error, -0.5, 0, +0.5 of full scale
+     - 2.34 % of full scale
+     - 2 %
+     - tt (not met)
+   * - DC transfer error over the corners
+     - 0.78 % (ss_cold) to 3.91 % (ff_hot)
+     - 2 %
+     - not met
+   * - Supply power at 200 MS/s
+     - 5.59 mW
+     - 13 mW
+     - tt
+   * - Power-down current, clock stopped
+     - 0.56 uA
+     - 5 uA
+     - ff_hot
+   * - Reference error at the sampling edge and through the decision
+     - 0.137 LSB (0.142 LSB at ss_cold)
+     - 0.25 LSB
+     - ss_hot
+   * - Bias currents 0.5 us after power-down release
+     - 0.034 % from final
+     - 5 %
+     - ss_cold
+   * - Phase margin, OTA1 and OTA2 differential loops
+     - 77.6 and 93.8 deg
+     - 45 deg
+     - worst corner
+   * - Phase margin, common-mode loops
+     - 61.0 and 64.7 deg
+     - 45 deg
+     - ff_hot
+   * - Phase margin, bias V-to-I loop
+     - 54.4 deg
+     - 45 deg
+     - ff_cold
+   * - OTA tail headroom
+     - 56 mV
+     - 50 mV
+     - ss_cold
+   * - OTA output swing per side
+     - 256 mV
+     - 250 mV
+     - ss_cold
+   * - OTA power, loaded gain-bandwidth
+     - 2.34 mW, 684 MHz
+     - 3 mW, 600 MHz
+     - tt
+   * - Loop coefficients first, kd, ks, k0, g
+     - 1.018, 0.799, 1.288, 0.299, 0.0200
+     - within 3 % of 1, 0.80, 1.29, 0.30, 0.02
+     - tt
+   * - Reference switch on-resistance
+     - 2.60 kohm
+     - 5 kohm
+     - ss_hot
+   * - Comparator threshold error against tap difference
+     - 2.4 %
+     - 5 %
+     - ff_cold
+   * - CKA against CKB skew
+     - 0.47 ps
+     - 10 ps
+     - ff_hot
+   * - Drop across the power-down header
+     - 20.7 mV
+     - 20 mV
+     - ff_hot (not met)
+   * - DAC unit current, spread of one unit against four (sigma, 30 samples)
+     - 10.13 uA, 0.178 %
+     - 9 to 11 uA, 0.26 %
+     - tt
 
 Known limitations
 -----------------

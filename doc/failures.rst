@@ -82,7 +82,7 @@ Whole-modulator run far over its time budget
    The first DC run used a 20 ps print step, which also capped ngspice's largest
    time step, and took about 30 ms for each of 525 points a clock. A 0.1 ns step
    brings it to about 210 points a clock; the PSP devices still cost about 55 us
-   each a point, twice the figure in the plan.
+   each a point, about twice the estimate that the CPU budget was built on.
 
 Comparator thresholds off by more than 16 mV
    When the comparator tail jumps, each input pulls a charge that depends on its
@@ -110,3 +110,22 @@ Pointer advanced twice a clock in co-simulation
    two, 0 to unknown and unknown to 1. The bridges now switch at a single
    threshold of half the supply. A standalone co-simulation deck with a known
    code sequence showed the fault and the fix.
+
+Loop overloaded by a step during start-up
+   A -0.5 full-scale step 100 ns after power-down release held the code at 0 for
+   24 clocks. The DAC bias lines charge over 1.7 to 2.8 pF of mirror gates and
+   took more than 100 ns to settle, so the DAC could not balance the input and
+   both integrators saturated. The DC bench now applies its first input from
+   the start and measures after 260 ns.
+
+DC gain short by about 4 % (open)
+   The first whole-modulator runs read mean codes of 1.031 and 2.953 at -0.5 and
+   +0.5 of full scale at tt, a gain of about 0.96. R_in is already 2 % under the
+   DAC's equivalent resistance for the resonator, and the source resistance and
+   the DAC current explain about 1 % more. The d/db overlap in the DAC units,
+   which adds about 1.5 fC to each 50 fC unit charge, is the first suspect.
+
+Runs killed by the bench time limit
+   The first full DC run at tt was stopped after 30 minutes by the bench's time
+   limit, with no figures. The DC and start-up benches now carry limits of 110
+   and 90 minutes.

@@ -35,7 +35,32 @@ Every figure below names the run that made it and whether it comes from the
 schematic (transistors), the model or an extracted layout. Nothing is drawn or
 modelled yet, so every figure is from schematic transistors.
 
-RESULTS_TABLE
+The figures come from one run of `make test` (signoff run of `signoff/tourdwa.toml`
+and `signoff/blocks.toml`) on a clean clone of the project, all on schematic
+transistors with the kit's models. Block figures marked with their corner are
+the worst over the five corners unless the row names fewer.
+
+| Row | Limit | Figure | Corners | Status |
+|---|---|---|---|---|
+| function_typical, DC transfer at tt | 2 % FS | 2.34 % (mean codes 1.031, 2.000, 2.953) | tt | not met, pending |
+| dc_transfer | 2 % FS | 0.78 % (ss_cold) to 3.91 % (ff_hot); 2.34 % at tt, ss_hot and ff_cold | all five | not met, pending |
+| rotation errors in the DC runs | 0 | 0 | all five | met |
+| power | 13 mW | 5.59 mW | tt | met |
+| reference_settling | 0.25 LSB | 0.137 LSB | ss_hot | met on the schematic |
+| startup_bias | 5 % | 0.034 % | ss_cold | met |
+| startup_codes | 0 end codes | 0 | ss_cold | met |
+| powerdown_current | 5 uA | 0.56 uA | ff_hot | met |
+| ota1_stability, ota2_stability | 45 deg | 77.6 and 93.8 deg | all five | met |
+| cmfb1_stability, cmfb2_stability | 45 deg | 61.0 and 64.7 deg | all five | met |
+| bias_stability | 45 deg | 54.4 deg | all five | met |
+| bias_startup | 5 % | 1.51 % | all five | met |
+| logic_reset | 0 unknown outputs | 0 | Icarus | met |
+| model_agreement, model_sndr, model_sfdr | | | | model not built, pending |
+| logic_bench and the flow's timing rows | | | | not built, pending |
+
+Power in the DC runs is 3.65 mW at ss_hot, 4.75 mW at ss_cold, 6.46 mW at
+ff_hot and 8.55 mW at ff_cold. One DC run takes 75 to 90 minutes of ngspice time
+at each corner, so `make test` took 95 minutes on 8 cores. Thermal noise is not simulated in any of these runs.
 
 Rows that are not met yet, and parts not built yet, are listed in
 `signoff/pending`, which CI prints.
