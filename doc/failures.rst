@@ -129,3 +129,12 @@ Runs killed by the bench time limit
    The first full DC run at tt was stopped after 30 minutes by the bench's time
    limit, with no figures. The DC and start-up benches now carry limits of 110
    and 90 minutes.
+
+Threshold search too narrow
+   The ladder's 10 % spread moved the thresholds outside a search of 8 mV at
+   ss_hot and ff_cold, and the bench withheld its figures. The search now covers
+   20 mV on each side in 1 mV steps.
+
+Bench instances read as behavioural sources
+   ngspice read an instance named with a leading b as a behavioural source. The
+   bias loop section names its elements with their element letter first.
