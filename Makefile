@@ -12,9 +12,9 @@ NETLISTS := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(LEAVES)))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists logic unit run test clean
+.PHONY: all netlists logic unit layout run swing crossed test clean
 
-all: netlists logic unit
+all: netlists logic unit layout
 
 # xschem leaves to SPICE subcircuits
 netlists: $(NETLISTS)
@@ -24,6 +24,33 @@ $(BUILD)/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) $< >/dev/null
 	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
 	grep -q '^\.subckt $* ' $@
+
+# drawn blocks, one Magic script each
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
+layout: $(addprefix $(BUILD)/gds/,$(addsuffix .gds,$(DRAWN)))
+
+$(BUILD)/gds/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	test -s $@
+	if [ -f layout/lib/$*_extblock.py ]; then $(LAYOUT_PYTHON) layout/lib/$*_extblock.py $@; fi
+
+# the channel script sources its procs from layout/lib
+$(BUILD)/gds/channel.gds: $(wildcard layout/lib/channel_*.tcl)
+
+# picture of the drawn channel, committed
+doc/channel.png: $(BUILD)/gds/channel.gds layout/lib/channel_render.py
+	klayout -zz -r layout/lib/channel_render.py
+
+# Magic writes rppd without EXTBlock, so the ladder's GDS gets it afterwards.
+LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+$(BUILD)/gds/ladder.gds: $(wildcard layout/lib/ladder_*.tcl) layout/lib/ladder_extblock.py
+
+# picture of the drawn ladder for the documents, committed
+doc/ladder.png: $(BUILD)/gds/ladder.gds layout/lib/ladder_render.py
+	$(LAYOUT_PYTHON) layout/lib/ladder_render.py $< $@
 
 # pointer logic for co-simulation
 logic: $(BUILD)/logic/pointer.vvp
@@ -42,6 +69,18 @@ $(BUILD)/test/pointer_tb.vvp: rtl/pointer.sv tests/pointer_tb.sv
 # whole modulator at the typical corner
 run: all
 	signoff sim signoff/tourdwa.toml modulator_dc --corner tt
+
+# integrator swing with a -3 dBFS sine at ff_cold, recorded in the datasheet
+swing: all
+	signoff sim records/records.toml swing --corner ff_cold
+
+# each block's shortest bench at the crossed corners, recorded in the README
+CROSSED_BENCHES := ota_op stability loop_coeff bias_start dac_match switch_ron threshold sr_latch clock_skew
+CROSSED_CORNERS := ss_fastrc_cold ff_slowrc_hot ff_hot_low ss_cold_high
+crossed: all
+	@mkdir -p $(BUILD)/crossed
+	for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do echo $$bench $$corner; done; done | \
+	  xargs -P 4 -n 2 sh -c 'signoff sim records/records.toml $$0 --corner $$1 --out $(BUILD)/crossed/$$0.$$1 >$(BUILD)/crossed/$$0.$$1.log 2>&1; grep -h "^$$0 " $(BUILD)/crossed/$$0.$$1.log || echo "$$0 $$1: no figures"'
 
 # what CI runs
 test: all

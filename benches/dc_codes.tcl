@@ -142,20 +142,35 @@ proc dc_codes::rotation_errors {patterns} {
     return $errors
 }
 
-# mean code over the measured clocks after a step
-proc dc_codes::mean_after {timed_patterns step} {
+# decisions in the measured window after a step
+proc dc_codes::window_after {timed_patterns step} {
     variable settle
     variable measured
-    set codes {}
+    set items {}
     foreach item $timed_patterns {
-        lassign $item decided pattern
-        if {$decided > $step} { lappend codes [popcount $pattern] }
+        if {[lindex $item 0] > $step} { lappend items $item }
     }
-    if {[llength $codes] < $settle + $measured} {
-        error "only [llength $codes] clocks after the step at $step"
+    if {[llength $items] < $settle + $measured} {
+        error "only [llength $items] clocks after the step at $step"
     }
-    set window [lrange $codes $settle [expr {$settle + $measured - 1}]]
-    return [expr {double([tcl::mathop::+ {*}$window]) / $measured}]
+    return [lrange $items $settle [expr {$settle + $measured - 1}]]
+}
+
+# mean code over the measured clocks after a step
+proc dc_codes::mean_after {timed_patterns step} {
+    variable measured
+    set sum 0
+    foreach item [window_after $timed_patterns $step] { incr sum [popcount [lindex $item 1]] }
+    return [expr {double($sum) / $measured}]
+}
+
+# ideal code from the input at the pins over the measured clocks
+proc dc_codes::ideal_from_pins {names rows timed_patterns step full_scale} {
+    set index [column $names vin]
+    set window [window_after $timed_patterns $step]
+    set sum 0.0
+    foreach item $window { set sum [expr {$sum + [value_at $rows $index [lindex $item 0]]}] }
+    return [expr {2.0 + 2.0 * $sum / [llength $window] / $full_scale}]
 }
 
 proc dc_codes::number {text} {
@@ -167,8 +182,13 @@ proc dc_codes::number {text} {
 }
 
 # figures from a data file and steps given as TIME:IDEAL_CODE
-proc dc_codes::figures {path steps} {
+# With a full scale, each ideal code comes from the input at the pins (column
+# vin, differential) instead, and the given code only names the figures.
+proc dc_codes::figures {path steps {full_scale ""}} {
     if {[llength $steps] == 0} { error "no steps given" }
+    if {$full_scale ne "" && (![string is double -strict $full_scale] || $full_scale <= 0)} {
+        error "'$full_scale' is no full scale"
+    }
     lassign [read_table $path] names rows
     set timed [patterns $names $rows]
     set first [number [lindex [split [lindex $steps 0] :] 0]]
@@ -181,9 +201,13 @@ proc dc_codes::figures {path steps} {
     foreach step $steps {
         lassign [split $step :] time ideal
         if {![string is double -strict $ideal]} { error "'$step' has no ideal code" }
+        set label [string map {. p - m} [format %g $ideal]]
+        if {$full_scale ne ""} {
+            set ideal [ideal_from_pins $names $rows $timed [number $time] $full_scale]
+            dict set figures ideal_code_$label [format %.5f $ideal]
+        }
         set mean [mean_after $timed [number $time]]
         set error [expr {($mean - $ideal) / 2.0 * 100.0}]
-        set label [string map {. p - m} [format %g $ideal]]
         dict set figures mean_code_$label [format %.5f $mean]
         dict set figures error_code${label}_pct [format %.4f $error]
         set worst [expr {max($worst, abs($error))}]
@@ -213,9 +237,13 @@ proc dc_codes::end_codes {path time} {
 
 if {[info exists argv0] && [file tail $argv0] eq "dc_codes.tcl"} {
     lassign $argv data mode
-    set usage "usage: dc_codes.tcl DATA steps TIME:IDEAL_CODE ... | dc_codes.tcl DATA ends TIME"
+    set usage "usage: dc_codes.tcl DATA steps TIME:IDEAL_CODE ... | dc_codes.tcl DATA pins FULL_SCALE TIME:CODE ... | dc_codes.tcl DATA ends TIME"
     switch -- $mode {
         steps { set command [list dc_codes::figures $data [lrange $argv 2 end]] }
+        pins {
+            if {[llength $argv] < 4} { puts stderr $usage; exit 2 }
+            set command [list dc_codes::figures $data [lrange $argv 3 end] [lindex $argv 2]]
+        }
         ends {
             if {[llength $argv] != 3} { puts stderr $usage; exit 2 }
             set command [list dc_codes::end_codes $data [lindex $argv 2]]

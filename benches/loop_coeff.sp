@@ -2,13 +2,15 @@ Loop filter coefficients from small-signal transfers
 
 .include $ROOT/spice/loop_filter.spice
 
-* Supplies and stand-ins for the bias block, 20 uA sunk from each ibias
 vdd vdd 0 {vdd}
 vpd pd 0 0
-ib1 ib1 0 20u
-ib2 ib2 0 20u
-vcm1 vcm1 0 0.4
-vcmr vcmr 0 0.3
+
+* Bias block and ladder, reference through its bench filter
+vref_source vref_source 0 0.3
+rref vref_source vref 1k
+cref vref 0 100n
+xbias vref pd ib1 ib2 ilad pbias nbias vcm1 vdd 0 bias
+xladder ilad tap0 tap1 tap2 tap3 vcmr 0 ladder
 
 * Differential input about 0.40 V through the source resistance
 vinp vinp_src 0 dc 0.4 ac 0
@@ -16,27 +18,27 @@ vinn vinn_src 0 dc 0.4 ac 0
 rinp vinp_src vinp 100
 rinn vinn_src vinn 100
 
-* DAC held at code 2 (no current), its drains and wiring estimated at 60 fF
-idacp 0 vgp 0
-idacn 0 vgn 0
-cdacp vgp 0 60f
-cdacn vgn 0 60f
-
 * Code 2 from the latches through their output resistance, unit 0 driven
 vd0 d0_src 0 dc {vdd} ac 0
 vdb0 db0_src 0 dc 0 ac 0
 rd0 d0_src d0 500
 rdb0 db0_src db0 500
-vhi hi 0 {vdd}
-vlo lo 0 0
+vhi hi_src 0 {vdd}
+rhi hi_src hi 500
+vlo lo_src 0 0
+rlo lo_src lo 500
+
+* DAC at code 2, its wiring estimated at 40 fF
+xdac0 d0 db0 vgn vgp pbias nbias pd vdd 0 dac_unit
+xdac1 hi lo vgn vgp pbias nbias pd vdd 0 dac_unit
+xdac2 lo hi vgn vgp pbias nbias pd vdd 0 dac_unit
+xdac3 lo hi vgn vgp pbias nbias pd vdd 0 dac_unit
+cdacp vgp 0 40f
+cdacn vgn 0 40f
 
 xlf vinp vinn vgp vgn d0 db0 hi lo lo hi lo hi v2p v2n vcm1 vcmr ib1 ib2 pd vdd 0 loop_filter
 
-* Eight comparator inputs and 30 fF of wiring on V2
-vt0 tap0 0 0.225
-vt1 tap1 0 0.275
-vt2 tap2 0 0.325
-vt3 tap3 0 0.375
+* Eight comparator inputs and their wiring, 30 fF of route and 39 fF inside each channel
 xa0 v2p v2n tap0 tap3 0 ap0 an0 vdd 0 strongarm
 xa1 v2p v2n tap1 tap2 0 ap1 an1 vdd 0 strongarm
 xa2 v2p v2n tap2 tap1 0 ap2 an2 vdd 0 strongarm
@@ -45,8 +47,8 @@ xb0 v2p v2n tap0 tap3 0 bp0 bn0 vdd 0 strongarm
 xb1 v2p v2n tap1 tap2 0 bp1 bn1 vdd 0 strongarm
 xb2 v2p v2n tap2 tap1 0 bp2 bn2 vdd 0 strongarm
 xb3 v2p v2n tap3 tap0 0 bp3 bn3 vdd 0 strongarm
-cw2p v2p 0 30f
-cw2n v2n 0 30f
+cw2p v2p 0 108f
+cw2n v2n 0 108f
 
 * Hold the DC point with a gain of 10 around each integrator, open above 1 Hz
 rs1p xlf.v1n s1p 75k
@@ -66,7 +68,7 @@ op
 let supply = v(vdd)
 set supply = $&supply
 
-* Drive u differentially (x1 is 0.36 V, y 0.2 V, u 0.6 V differential)
+* Drive u differentially (x1 is 0.277 V, y 0.2 V, u 0.6 V differential)
 alter vinp acmag=0.5
 alter vinn acmag=0.5
 alter vinn acphase=180
@@ -82,13 +84,13 @@ ac dec 10 100k 100meg
 
 * Form transfers to x1 and y per unit of u
 let u = (ac1.v(vinp) - ac1.v(vinn))/0.6
-let h1 = ((ac1.v(xlf.v1p) - ac1.v(xlf.v1n))/0.36)/u
+let h1 = ((ac1.v(xlf.v1p) - ac1.v(xlf.v1n))/0.277)/u
 let h2 = ((ac1.v(v2p) - ac1.v(v2n))/0.2)/u
 let ratio = h2/h1
 let inverse = 1/h1
 
 * Remove the resonator return from the code-line transfer
-let x1d = (ac2.v(xlf.v1p) - ac2.v(xlf.v1n))/0.36
+let x1d = (ac2.v(xlf.v1p) - ac2.v(xlf.v1n))/0.277
 let yd = (ac2.v(v2p) - ac2.v(v2n))/0.2 - ratio*x1d
 
 let ratio_re = real(ratio)

@@ -35,7 +35,7 @@ vdwa dwa_en 0 {vdd}
 
 .control
 set num_threads=1
-save v(clk) v(vdd) v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) i(vdd)
+save v(clk) v(vdd) v(inp) v(inn) v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) i(vdd)
 tran 0.1n 1702n
 
 * supply power over the measured part
@@ -44,16 +44,19 @@ meas tran average_power avg supply_power from=260n to=1700n
 let power_mw = average_power * 1e3
 print power_mw
 
-* unit lines for the code measurement
-linearize v(clk) v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3)
+* unit lines and the input at the pins for the code measurement
+* Full scale is referred to the pins, so the ideal codes come from the pin
+* voltage behind the 100 ohm sources.
+linearize v(clk) v(inp) v(inn) v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3)
 let d0 = v(xdut.d0)
 let d1 = v(xdut.d1)
 let d2 = v(xdut.d2)
 let d3 = v(xdut.d3)
 let clk = v(clk)
+let vin = v(inp) - v(inn)
 set wr_singlescale
 set wr_vecnames
-wrdata dc_codes.txt clk d0 d1 d2 d3
+wrdata dc_codes.txt clk d0 d1 d2 d3 vin
 .endc
 
 .end

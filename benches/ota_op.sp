@@ -1,16 +1,19 @@
 OTA operating point, swing, power and loaded GBW
 
+.include $ROOT/spice/loop_filter.spice
+
 * Supplies, one per amplifier to read its power
 vdd vdd 0 {vdd}
 vdd1 vdd1 0 {vdd}
 vdd2 vdd2 0 {vdd}
 vpd pd 0 0
 
-* Stand-ins for the bias block, 20 uA sunk from each ibias, vcm1 and vcmr
-ib1 ib1 0 20u
-ib2 ib2 0 20u
-vcm1 vcm1 0 0.4
-vcmr vcmr 0 0.3
+* Bias block and ladder, reference through its bench filter
+vref_source vref_source 0 0.3
+rref vref_source vref 1k
+cref vref 0 100n
+xbias vref pd ib1 ib2 ilad pbias nbias vcm1 vdd 0 bias
+xladder ilad tap0 tap1 tap2 tap3 vcmr 0 ladder
 
 * Differential input about 0.40 V through the source resistance
 vin vin 0 0.4
@@ -20,63 +23,38 @@ bin inn_src 0 v=v(vin) - v(vd)/2
 rinp inp_src vinp 100
 rinn inn_src vinn 100
 
+* Code lines held at code 2 through the latches' output resistance
+vhi hi_src 0 {vdd}
+rhi hi_src hi 500
+vlo lo_src 0 0
+rlo lo_src lo 500
+
 * OTA1 as the first integrator, probes at its outputs
+* Its network drives R2 and C_ff into a second virtual ground held at 0.40 V,
+* and R_res returns from V2 held at the ladder centre.
 xota1 vgp vgn o1p o1n vcm1 ib1 pd vdd1 0 ota
 vp1p o1p v1p dc 0 ac 0
 vp1n v1n o1n dc 0 ac 0
-xrinp vinp vgp 0 rsil w=1u l=1091.6u m=1 b=0
-xrinn vinn vgn 0 rsil w=1u l=1091.6u m=1 b=0
-xc1p vgp v1n cap_cmim w=26.58u l=26.58u m=1
-xc1n vgn v1p cap_cmim w=26.58u l=26.58u m=1
-cdacp vgp 0 60f
-cdacn vgn 0 60f
-
-* V2 at its common mode feeds R_res back
-vv2 v2cm 0 0.3
-xresp vgp v2cm 0 rppd w=1u l=486u m=1 b=0
-xresn vgn v2cm 0 rppd w=1u l=486u m=1 b=0
-
-* OTA1 load, R2 and C_ff into the second virtual ground, 20 fF wiring
 vg2 g2cm 0 0.4
-xr2p v1p g2cm 0 rsil w=1u l=2184.6u m=1 b=0
-xr2n v1n g2cm 0 rsil w=1u l=2184.6u m=1 b=0
-xcffp g2cm v1p cap_cmim w=19.04u l=19.04u m=1
-xcffn g2cm v1n cap_cmim w=19.04u l=19.04u m=1
+ev2 v2cm 0 vcmr 0 1
+xnetwork1 vinp vinn vgp vgn v1p v1n g2cm g2cm v2cm v2cm hi lo hi lo lo hi lo hi 0 filter_network
+xdac0 hi lo vgn vgp pbias nbias pd vdd 0 dac_unit
+xdac1 hi lo vgn vgp pbias nbias pd vdd 0 dac_unit
+xdac2 lo hi vgn vgp pbias nbias pd vdd 0 dac_unit
+xdac3 lo hi vgn vgp pbias nbias pd vdd 0 dac_unit
+cdacp vgp 0 40f
+cdacn vgn 0 40f
 cw1p v1p 0 20f
 cw1n v1n 0 20f
 
-* OTA2 as the second integrator, fed from V1 at its common mode
-vv1 v1cm 0 0.4
+* OTA2 as the second integrator, fed from V1 and the first virtual ground held at 0.40 V
 xota2 g2p g2n o2p o2n vcmr ib2 pd vdd2 0 ota
 vp2p o2p v2p dc 0 ac 0
 vp2n v2n o2n dc 0 ac 0
-xr2p2 v1cm g2p 0 rsil w=1u l=2184.6u m=1 b=0
-xr2n2 v1cm g2n 0 rsil w=1u l=2184.6u m=1 b=0
-xcffp2 g2p v1cm cap_cmim w=19.04u l=19.04u m=1
-xcffn2 g2n v1cm cap_cmim w=19.04u l=19.04u m=1
-xc2p g2p v2n cap_cmim w=22.03u l=22.03u m=1
-xc2n g2n v2p cap_cmim w=22.03u l=22.03u m=1
+vv1 v1cm 0 0.4
+xnetwork2 v1cm v1cm v1cm v1cm v1cm v1cm g2p g2n v2p v2n hi lo hi lo lo hi lo hi 0 filter_network
 
-* Code lines held at code 2
-vhi hi 0 {vdd}
-vlo lo 0 0
-xce0p g2n hi cap_cmim w=2.47u l=2.47u m=1
-xce0n g2p lo cap_cmim w=2.47u l=2.47u m=1
-xce1p g2n hi cap_cmim w=2.47u l=2.47u m=1
-xce1n g2p lo cap_cmim w=2.47u l=2.47u m=1
-xce2p g2n lo cap_cmim w=2.47u l=2.47u m=1
-xce2n g2p hi cap_cmim w=2.47u l=2.47u m=1
-xce3p g2n lo cap_cmim w=2.47u l=2.47u m=1
-xce3n g2p hi cap_cmim w=2.47u l=2.47u m=1
-
-* OTA2 load, R_res into the first virtual ground, eight comparators, 30 fF wiring
-vg1 g1cm 0 0.4
-xres2p g1cm v2p 0 rppd w=1u l=486u m=1 b=0
-xres2n g1cm v2n 0 rppd w=1u l=486u m=1 b=0
-vt0 tap0 0 0.225
-vt1 tap1 0 0.275
-vt2 tap2 0 0.325
-vt3 tap3 0 0.375
+* OTA2 load, eight comparators and their wiring, 30 fF of route and 39 fF inside each channel
 xa0 v2p v2n tap0 tap3 0 ap0 an0 vdd 0 strongarm
 xa1 v2p v2n tap1 tap2 0 ap1 an1 vdd 0 strongarm
 xa2 v2p v2n tap2 tap1 0 ap2 an2 vdd 0 strongarm
@@ -85,8 +63,8 @@ xb0 v2p v2n tap0 tap3 0 bp0 bn0 vdd 0 strongarm
 xb1 v2p v2n tap1 tap2 0 bp1 bn1 vdd 0 strongarm
 xb2 v2p v2n tap2 tap1 0 bp2 bn2 vdd 0 strongarm
 xb3 v2p v2n tap3 tap0 0 bp3 bn3 vdd 0 strongarm
-cw2p v2p 0 30f
-cw2n v2n 0 30f
+cw2p v2p 0 108f
+cw2n v2n 0 108f
 
 * Hold the DC point with a gain of 10 around each integrator, open above 1 Hz
 rs1p v1n s1p 75k
@@ -152,7 +130,6 @@ print swing_low_v swing_high_v swing_mv
 
 * Read the supply current of one amplifier in power-down
 alter vpd dc=$supply
-alter ib1 dc=0
 op
 let pd_current_ua = -1e6*i(vdd1)
 print pd_current_ua

@@ -28,16 +28,25 @@ vdwa dwa_en 0 {vdd}
 
 .control
 set num_threads=1
-save i(vdd) @n.xdut.xclock.xmh.nsg13_hv_pmos[ids]
+save i(vdd) @n.xdut.xclock.xmh.nsg13_hv_pmos[ids] @r.xdut.rsel0[i] @r.xdut.rsel1[i] @r.xdut.rsel2[i] @r.xdut.rsel3[i]
 tran 1n 400n
 
 * supply current split at the header
 meas tran supply avg i(vdd) from=300n to=400n
 meas tran header avg @n.xdut.xclock.xmh.nsg13_hv_pmos[ids] from=300n to=400n
-let idd_ua = -supply * 1e6
+
+* Add what the logic's select outputs deliver through their drive resistors,
+* because a bridge output is an ideal source that i(vdd) does not see.
+meas tran sel0 avg @r.xdut.rsel0[i] from=300n to=400n
+meas tran sel1 avg @r.xdut.rsel1[i] from=300n to=400n
+meas tran sel2 avg @r.xdut.rsel2[i] from=300n to=400n
+meas tran sel3 avg @r.xdut.rsel3[i] from=300n to=400n
+let supply_ua = -supply * 1e6
 let switched_ua = abs(header) * 1e6
-let direct_ua = idd_ua - switched_ua
-print idd_ua switched_ua direct_ua
+let direct_ua = supply_ua - switched_ua
+let logic_ua = 1e6*(abs(sel0) + abs(sel1) + abs(sel2) + abs(sel3))
+let idd_ua = supply_ua + logic_ua
+print idd_ua supply_ua switched_ua direct_ua logic_ua
 .endc
 
 .end

@@ -3,76 +3,118 @@ reference settling with both channels switching
 .include $ROOT/spice/channel.spice
 .include $ROOT/spice/quantizer.spice
 
-* supplies
+* The select lines move 1.5 ns of logic after the slowest decision, and no
+* earlier than 2 ns after the sampling edge. An operating point gives the
+* quantizer step of this corner, which sets V2, and a first run measures tgen,
+* from CLK to the sampling edge, and tdecide, from the sampling edge to the
+* slowest decision. Every later time counts from tstart, a multiple of the
+* clock period after the clock generator's switched supply has come up.
+.param trelease=1n
+.param tstart=10n
+.param tgen=0.35n
+.param tdecide=0.5n
+.param tsel={tgen + tdecide + 1.5n}
+.param v2_target=45m
+.csparam tstart={tstart}
+
+* supplies and reference through 1 kohm and 100 nF
 vdd vdd 0 {vdd}
+vref_source vref_source 0 0.3
+rref vref_source vref 1k
+cref vref 0 100n
 
-* The bias block's PMOS mirror is a 200 uA source with 50 fF of drain capacitance.
-ilad vdd iin 200u
-clad iin 0 50f
+* The quantizer and the clock generator start in power-down and are released
+* through 1 kohm with a 1 ns edge. The bias block and OTA2 run from the start,
+* because their start-up takes hundreds of ns at 10 ps steps and is the
+* start-up bench's subject.
+vpd pd_source 0 pwl(0 {vdd} {trelease} {vdd} {trelease + 1n} 0)
+rpd pd_source pd 1k
+vpd_bias pd_bias_source 0 0
+rpd_bias pd_bias_source pd_bias 1k
 
-* An unloaded copy of the ladder gives the static thresholds, because the
-* select latches may power up with several switches on and short the taps.
-iref vdd iref 200u
-xreference iref ref0 ref1 ref2 ref3 refcm 0 ladder
+* bias block feeding the ladder and OTA2, OTA1's bias pin as its diode
+xbias vref pd_bias ib1 ib2 ilad pbias nbias vcm1 vdd 0 bias
+xota1_pin ib1 ib1 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=1 m=1
+cwib1 ib1 0 20f
+cwib2 ib2 0 20f
+cwilad ilad 0 20f
 
-* hold V2 45 mV above zero, 5 mV short of the +50 mV threshold
-ecm cm 0 vcmr 0 1
-vyp v2ps cm 22.5m
-vyn v2ns cm -22.5m
-rv2p v2ps v2p 1k
-rv2n v2ns v2n 1k
+* V2 from OTA2 with the loop filter's R2 and C2, as a stage of gain 1 that
+* holds V2 at 0.45 of a step, 5 % of a step short of the upper inner
+* threshold. The source stands for OTA1's output, its common mode set so that
+* OTA2's inputs sit near 0.40 V.
+xota2 g2p g2n v2p v2n vcmr ib2 pd_bias vdd 0 ota
+vv1p v1p_source 0 {0.50 + v2_target/2}
+vv1n v1n_source 0 {0.50 - v2_target/2}
+rv1p v1p_source v1p 200
+rv1n v1n_source v1n 200
+xr2p v1p g2p 0 rsil w=1u l=1680.5u m=1 b=0
+xr2n v1n g2n 0 rsil w=1u l=1680.5u m=1 b=0
+xrfp v2n g2p 0 rsil w=1u l=1680.5u m=1 b=0
+xrfn v2p g2n 0 rsil w=1u l=1680.5u m=1 b=0
+xc2p g2p v2n cap_cmim w=22.03u l=22.03u m=1
+xc2n g2n v2p cap_cmim w=22.03u l=22.03u m=1
+xcffp g2p v1p cap_cmim w=21.72u l=21.72u m=1
+xcffn g2n v1n cap_cmim w=21.72u l=21.72u m=1
 
-* OTA2's output stage and C2 hold V2 with about 500 fF a side.
-cv2p v2p 0 500f
-cv2n v2n 0 500f
+* With its outputs at VDD the stage also holds its inputs above the input
+* pair's range, a second stable state that the operating point can find. The
+* operating point is therefore taken with V2 and OTA2's inputs held near the
+* intended state, which the stage leaves within a few ns of the start.
+.ic v(v2p)=0.32 v(v2n)=0.28 v(g2p)=0.40 v(g2n)=0.40
+
+* R_res to OTA1's virtual ground and V2 wiring to both channels
+vvg vg 0 0.40
+xresp vg v2n 0 rppd w=1u l=486u m=1 b=0
+xresn vg v2p 0 rppd w=1u l=486u m=1 b=0
+cwv2p v2p 0 30f
+cwv2n v2n 0 30f
 
 * clock through 50 ohm with 50 ps edges, 50 % points at 2 ns + 5 ns * n
-vclk clk0 0 pulse(0 {vdd} 1.975n 50p 50p 2.45n 5n)
-rclk clk0 clk 50
-vpd pd0 0 0
-rpd pd0 pd 1k
+vclk clk_source 0 pulse(0 {vdd} 1.975n 50p 50p 2.45n 5n)
+rclk clk_source clk 50
 xclock clk pd cka ckb lea leb clk_logic vsw vdd 0 clock_gen
-cclk clk_logic 0 5f
 
-* Each pointer reaches the bus 0.5 ns of decision plus 1.5 ns of logic after
-* the sampling edge, which the clock generator delays by at most 0.35 ns.
-* The channel on even edges steps 1, 2, 3 and 0 taps, the other 2, 3 and 1.
-vsel0 s0 0 pwl(0 {vdd} 19.325n {vdd} 19.375n 0)
-vsel1 s1 0 pwl(0 0 19.325n 0 19.375n {vdd} 24.325n {vdd} 24.375n 0 34.325n 0 34.375n {vdd} 39.325n {vdd} 39.375n 0)
-vsel2 s2 0 pwl(0 0 24.325n 0 24.375n {vdd} 29.325n {vdd} 29.375n 0 39.325n 0 39.375n {vdd})
-vsel3 s3 0 pwl(0 0 29.325n 0 29.375n {vdd} 34.325n {vdd} 34.375n 0)
+* estimated clock wiring from the clock generator to the channels, and the
+* logic's clock pin
+cwcka cka 0 15f
+cwckb ckb 0 15f
+cwlea lea 0 10f
+cwleb leb 0 10f
+cwlogic clk_logic 0 25f
+
+* SEL_NEXT from the standard cells' 2 kohm, each change tsel after the CLK edge
+* that precedes it. Both channels load pointer 0 from reset first, then the
+* channel on the edge at tstart + 22 ns steps 1, 2, 3 and 0 taps, the other
+* 2, 3 and 1.
+vsel0 s0 0 pwl(0 {vdd} {tstart + 17n + tsel - 25p} {vdd} {tstart + 17n + tsel + 25p} 0)
+vsel1 s1 0 pwl(0 0 {tstart + 17n + tsel - 25p} 0 {tstart + 17n + tsel + 25p} {vdd} {tstart + 22n + tsel - 25p} {vdd} {tstart + 22n + tsel + 25p} 0
++ {tstart + 32n + tsel - 25p} 0 {tstart + 32n + tsel + 25p} {vdd} {tstart + 37n + tsel - 25p} {vdd} {tstart + 37n + tsel + 25p} 0)
+vsel2 s2 0 pwl(0 0 {tstart + 22n + tsel - 25p} 0 {tstart + 22n + tsel + 25p} {vdd} {tstart + 27n + tsel - 25p} {vdd} {tstart + 27n + tsel + 25p} 0
++ {tstart + 37n + tsel - 25p} 0 {tstart + 37n + tsel + 25p} {vdd})
+vsel3 s3 0 pwl(0 0 {tstart + 27n + tsel - 25p} 0 {tstart + 27n + tsel + 25p} {vdd} {tstart + 32n + tsel - 25p} {vdd} {tstart + 32n + tsel + 25p} 0)
 rsel0 s0 sel0 2k
 rsel1 s1 sel1 2k
 rsel2 s2 sel2 2k
 rsel3 s3 sel3 2k
+cwsel0 sel0 0 20f
+cwsel1 sel1 0 20f
+cwsel2 sel2 0 20f
+cwsel3 sel3 0 20f
 
-* expected pointer on even and odd edges
-vpeven peven 0 pwl(0 0 17n 0 17.01n 1 27n 1 27.01n 3 37n 3 37.01n 2)
-vpodd podd 0 pwl(0 0 22n 0 22.01n 2 32n 2 32.01n 1 42n 1 42.01n 2)
+* expected pointer on edges tstart + 22, 32, 42 and 52 ns and on 27, 37 and 47 ns
+vpeven peven 0 pwl(0 0 {tstart + 15n} 0 {tstart + 15.01n} 1 {tstart + 25n} 1 {tstart + 25.01n} 3
++ {tstart + 35n} 3 {tstart + 35.01n} 2)
+vpodd podd 0 pwl(0 0 {tstart + 20n} 0 {tstart + 20.01n} 2 {tstart + 30n} 2 {tstart + 30.01n} 1
++ {tstart + 40n} 1 {tstart + 40.01n} 2)
 
-xq v2p v2n iin vcmr cka ckb lea leb sel0 sel1 sel2 sel3 d0 db0 d1 db1 d2 db2 d3 db3 vsw 0 quantizer
+xq v2p v2n ilad vcmr cka ckb lea leb pd sel0 sel1 sel2 sel3 d0 db0 d1 db1 d2 db2 d3 db3 vsw 0 quantizer
 
-* estimated wire loads, 20 fF on routed nets and 10 fF on each reference line
+* estimated wiring from the ladder to both channels
 cw0 xq.tap0 0 20f
 cw1 xq.tap1 0 20f
 cw2 xq.tap2 0 20f
 cw3 xq.tap3 0 20f
-cwa0p xq.xa.refp0 0 10f
-cwa0n xq.xa.refn0 0 10f
-cwa1p xq.xa.refp1 0 10f
-cwa1n xq.xa.refn1 0 10f
-cwa2p xq.xa.refp2 0 10f
-cwa2n xq.xa.refn2 0 10f
-cwa3p xq.xa.refp3 0 10f
-cwa3n xq.xa.refn3 0 10f
-cwb0p xq.xb.refp0 0 10f
-cwb0n xq.xb.refn0 0 10f
-cwb1p xq.xb.refp1 0 10f
-cwb1n xq.xb.refn1 0 10f
-cwb2p xq.xb.refp2 0 10f
-cwb2n xq.xb.refn2 0 10f
-cwb3p xq.xb.refp3 0 10f
-cwb3n xq.xb.refn3 0 10f
 
 * DAC switch gates, C_eld and logic pin on each code line
 cd0 d0 0 100f
@@ -84,7 +126,8 @@ cdb2 db2 0 100f
 cd3 d3 0 100f
 cdb3 db3 0 100f
 
-.save vdd clk cka ckb peven podd ref0 ref1 ref2 ref3
+.save vdd clk cka ckb sel0 sel1 sel2 sel3 peven podd v2p v2n
+.save v(xq.tap0) v(xq.tap1) v(xq.tap2) v(xq.tap3)
 .save v(xq.a0p) v(xq.a0n) v(xq.a1p) v(xq.a1n) v(xq.a2p) v(xq.a2n) v(xq.a3p) v(xq.a3n)
 .save v(xq.b0p) v(xq.b0n) v(xq.b1p) v(xq.b1n) v(xq.b2p) v(xq.b2n) v(xq.b3p) v(xq.b3n)
 .save v(xq.xa.refp0) v(xq.xa.refn0) v(xq.xa.refp1) v(xq.xa.refn1)
@@ -94,27 +137,112 @@ cdb3 db3 0 100f
 
 .control
 set num_threads=1
-tran 10p 53.5n
 
-* take the static thresholds from the unloaded ladder
+* set V2 from the quantizer step of this corner
+op
+let step = (v(xq.tap3) - v(xq.tap0))*2/3
+let v2_wanted = 0.45*step
+alterparam v2_target = $&v2_wanted
+reset
+
+* measure the clock generator delay and the decisions on the edge at tstart + 7 ns
+let run_end = tstart + 10e-9
+tran 10p $&run_end
+let edge_from = tstart + 6e-9
 let vh = v(vdd)[0]/2
-let th0 = v(ref0)[0] - v(ref3)[0]
-let th1 = v(ref1)[0] - v(ref2)[0]
+let either = v(cka) + v(ckb)
+meas tran clock_edge when v(clk)=vh rise=1 from=$&edge_from
+meas tran gen_edge when either=vh rise=1 from=$&edge_from
+let generator_delay = gen_edge - clock_edge
+if (generator_delay lt 0) or (generator_delay gt 2e-9)
+  echo "error: no sampling edge within 2 ns of the CLK edge at tstart + 7 ns"
+  quit 1
+end
+let inside = (time gt gen_edge - 0.1e-9) and (time lt gen_edge + 2.4e-9)
+let o0 = (v(xq.a0p) gt vh) or (v(xq.a0n) gt vh) or (v(xq.b0p) gt vh) or (v(xq.b0n) gt vh)
+let o1 = (v(xq.a1p) gt vh) or (v(xq.a1n) gt vh) or (v(xq.b1p) gt vh) or (v(xq.b1n) gt vh)
+let o2 = (v(xq.a2p) gt vh) or (v(xq.a2n) gt vh) or (v(xq.b2p) gt vh) or (v(xq.b2n) gt vh)
+let o3 = (v(xq.a3p) gt vh) or (v(xq.a3n) gt vh) or (v(xq.b3p) gt vh) or (v(xq.b3n) gt vh)
+let slowest = gen_edge + 0.5e-9
+foreach c 0 1 2 3
+  let decided = vecmin(time + 1 - o$c*inside)
+  let slowest = (slowest + decided + abs(slowest - decided))/2
+end
+let decision_delay = slowest - gen_edge
+if decision_delay gt 2e-9
+  echo "error: a comparator did not decide within 2 ns of the edge at tstart + 7 ns"
+  quit 1
+end
+set decision_delay = $&decision_delay
+alterparam tgen = $&generator_delay
+alterparam tdecide = $&decision_delay
+reset
+
+* run the switched edges
+let run_end = tstart + 53.5e-9
+set run_end = "$&run_end"
+tran 10p $run_end
+let vh = v(vdd)[0]/2
+let either = v(cka) + v(ckb)
+let t = time - tstart
+
+* Time each decision from its sampling edge. A decision slower than the one
+* that timed the pointers shows as decision_excess_ns.
+let clock = either gt vh
+let d0 = (v(xq.a0p) gt vh) or (v(xq.a0n) gt vh) or (v(xq.b0p) gt vh) or (v(xq.b0n) gt vh)
+let d1 = (v(xq.a1p) gt vh) or (v(xq.a1n) gt vh) or (v(xq.b1p) gt vh) or (v(xq.b1n) gt vh)
+let d2 = (v(xq.a2p) gt vh) or (v(xq.a2n) gt vh) or (v(xq.b2p) gt vh) or (v(xq.b2n) gt vh)
+let d3 = (v(xq.a3p) gt vh) or (v(xq.a3n) gt vh) or (v(xq.b3p) gt vh) or (v(xq.b3n) gt vh)
+let decision_ns = 0
+let edge = 22e-9
+while edge lt 53e-9
+  let inside = (t gt edge - 0.2e-9) and (t lt edge + 2.4e-9)
+  let sample = vecmin(time + 1 - clock*inside)
+  foreach c 0 1 2 3
+    let decided = vecmin(time + 1 - d$c*inside)
+    let decision_ns = (decision_ns + (decided - sample)*1e9 + abs(decision_ns - (decided - sample)*1e9))/2
+  end
+  let edge = edge + 5e-9
+end
+let decision_excess_ns = decision_ns - $decision_delay*1e9
+
+* Take the static thresholds and the quantizer step from the taps at time
+* zero, where power-down holds every switch off.
+let th0 = v(xq.tap0)[0] - v(xq.tap3)[0]
+let th1 = v(xq.tap1)[0] - v(xq.tap2)[0]
 let th2 = -th1
 let th3 = -th0
+let lsb = (th3 - th0)/3
+let first_window = tstart + 20e-9
+if (lsb lt 0.04) or (lsb gt 0.16)
+  echo "error: the ladder gives a step of $&lsb V in power-down"
+  quit 1
+end
 
-* find which channel the divider starts on
-meas tran clock_edge when v(clk)=vh rise=1
-meas tran first_a when v(cka)=vh rise=1
-meas tran first_b when v(ckb)=vh rise=1
-if first_a lt first_b
-  let pa = v(peven)
-  let pb = v(podd)
-  let edge_delay_ns = (first_a - clock_edge)*1e9
-else
+* find which channel samples on the edge at tstart + 7 ns
+let edge_from = tstart + 6e-9
+meas tran clock_edge when v(clk)=vh rise=1 from=$&edge_from
+meas tran sampled when either=vh rise=1 from=$&edge_from
+meas tran level_a find v(cka) at=$&sampled
+let edge_delay_ns = (sampled - clock_edge)*1e9
+if level_a gt vh/2
   let pa = v(podd)
   let pb = v(peven)
-  let edge_delay_ns = (first_b - clock_edge)*1e9
+else
+  let pa = v(peven)
+  let pb = v(podd)
+end
+
+* Check that SEL1 moved 1.5 ns after the decision on the edge at tstart + 17 ns,
+* because a slower clock generator or comparator must also delay the pointer.
+let edge_from = tstart + 16e-9
+meas tran sampled when either=vh rise=1 from=$&edge_from
+meas tran sel_edge when v(sel1)=vh rise=1
+let select_delay_ns = (sel_edge - sampled)*1e9
+let decision_budget_ns = $decision_delay*1e9
+if abs(select_delay_ns - decision_budget_ns - 1.5) gt 0.1
+  echo "error: SEL1 moved $&select_delay_ns ns after the sampling edge"
+  quit 1
 end
 
 * decode the expected pointers
@@ -137,27 +265,26 @@ let tb1 = qb0*th1 + qb1*th0 + qb2*th3 + qb3*th2
 let tb2 = qb0*th2 + qb1*th1 + qb2*th0 + qb3*th3
 let tb3 = qb0*th3 + qb1*th2 + qb2*th1 + qb3*th0
 
-* Mark each window from the sampling edge through the decision, starting at
-* 20 ns, because the select latches power up in any state and may short the
-* taps until each has been enabled once.
-let wa0 = (time gt 20e-9) and (v(cka) gt vh) and (v(xq.a0p) lt vh) and (v(xq.a0n) lt vh)
-let wa1 = (time gt 20e-9) and (v(cka) gt vh) and (v(xq.a1p) lt vh) and (v(xq.a1n) lt vh)
-let wa2 = (time gt 20e-9) and (v(cka) gt vh) and (v(xq.a2p) lt vh) and (v(xq.a2n) lt vh)
-let wa3 = (time gt 20e-9) and (v(cka) gt vh) and (v(xq.a3p) lt vh) and (v(xq.a3n) lt vh)
-let wb0 = (time gt 20e-9) and (v(ckb) gt vh) and (v(xq.b0p) lt vh) and (v(xq.b0n) lt vh)
-let wb1 = (time gt 20e-9) and (v(ckb) gt vh) and (v(xq.b1p) lt vh) and (v(xq.b1n) lt vh)
-let wb2 = (time gt 20e-9) and (v(ckb) gt vh) and (v(xq.b2p) lt vh) and (v(xq.b2n) lt vh)
-let wb3 = (time gt 20e-9) and (v(ckb) gt vh) and (v(xq.b3p) lt vh) and (v(xq.b3n) lt vh)
+* mark each window from the sampling edge through the decision
+let late = time gt first_window
+let wa0 = late and (v(cka) gt vh) and (v(xq.a0p) lt vh) and (v(xq.a0n) lt vh)
+let wa1 = late and (v(cka) gt vh) and (v(xq.a1p) lt vh) and (v(xq.a1n) lt vh)
+let wa2 = late and (v(cka) gt vh) and (v(xq.a2p) lt vh) and (v(xq.a2n) lt vh)
+let wa3 = late and (v(cka) gt vh) and (v(xq.a3p) lt vh) and (v(xq.a3n) lt vh)
+let wb0 = late and (v(ckb) gt vh) and (v(xq.b0p) lt vh) and (v(xq.b0n) lt vh)
+let wb1 = late and (v(ckb) gt vh) and (v(xq.b1p) lt vh) and (v(xq.b1n) lt vh)
+let wb2 = late and (v(ckb) gt vh) and (v(xq.b2p) lt vh) and (v(xq.b2n) lt vh)
+let wb3 = late and (v(ckb) gt vh) and (v(xq.b3p) lt vh) and (v(xq.b3n) lt vh)
 
-* weigh the reference error in LSB by the windows
-let ea0 = wa0*abs(v(xq.xa.refp0) - v(xq.xa.refn0) - ta0)/0.1
-let ea1 = wa1*abs(v(xq.xa.refp1) - v(xq.xa.refn1) - ta1)/0.1
-let ea2 = wa2*abs(v(xq.xa.refp2) - v(xq.xa.refn2) - ta2)/0.1
-let ea3 = wa3*abs(v(xq.xa.refp3) - v(xq.xa.refn3) - ta3)/0.1
-let eb0 = wb0*abs(v(xq.xb.refp0) - v(xq.xb.refn0) - tb0)/0.1
-let eb1 = wb1*abs(v(xq.xb.refp1) - v(xq.xb.refn1) - tb1)/0.1
-let eb2 = wb2*abs(v(xq.xb.refp2) - v(xq.xb.refn2) - tb2)/0.1
-let eb3 = wb3*abs(v(xq.xb.refp3) - v(xq.xb.refn3) - tb3)/0.1
+* weigh the reference error in steps of this corner by the windows
+let ea0 = wa0*abs(v(xq.xa.refp0) - v(xq.xa.refn0) - ta0)/lsb
+let ea1 = wa1*abs(v(xq.xa.refp1) - v(xq.xa.refn1) - ta1)/lsb
+let ea2 = wa2*abs(v(xq.xa.refp2) - v(xq.xa.refn2) - ta2)/lsb
+let ea3 = wa3*abs(v(xq.xa.refp3) - v(xq.xa.refn3) - ta3)/lsb
+let eb0 = wb0*abs(v(xq.xb.refp0) - v(xq.xb.refn0) - tb0)/lsb
+let eb1 = wb1*abs(v(xq.xb.refp1) - v(xq.xb.refn1) - tb1)/lsb
+let eb2 = wb2*abs(v(xq.xb.refp2) - v(xq.xb.refn2) - tb2)/lsb
+let eb3 = wb3*abs(v(xq.xb.refp3) - v(xq.xb.refn3) - tb3)/lsb
 let ea01 = (ea0 + ea1 + abs(ea0 - ea1))/2
 let ea23 = (ea2 + ea3 + abs(ea2 - ea3))/2
 let ea = (ea01 + ea23 + abs(ea01 - ea23))/2
@@ -169,36 +296,26 @@ let eb = (eb01 + eb23 + abs(eb01 - eb23))/2
 let error_a_lsb = vecmax(ea)
 let error_b_lsb = vecmax(eb)
 let error_lsb = vecmax(ea + eb)
-let error_step1_lsb = vecmax((ea + eb)*((time gt 21e-9)*(time lt 26e-9) + (time gt 46e-9)*(time lt 51e-9)))
-let error_step2_lsb = vecmax((ea + eb)*((time gt 31e-9)*(time lt 36e-9) + (time gt 26e-9)*(time lt 31e-9)))
-let error_step3_lsb = vecmax((ea + eb)*((time gt 41e-9)*(time lt 46e-9) + (time gt 36e-9)*(time lt 41e-9)))
+let error_step1_lsb = vecmax((ea + eb)*((t gt 21e-9)*(t lt 26e-9) + (t gt 46e-9)*(t lt 51e-9)))
+let error_step2_lsb = vecmax((ea + eb)*((t gt 26e-9)*(t lt 31e-9) + (t gt 31e-9)*(t lt 36e-9)))
+let error_step3_lsb = vecmax((ea + eb)*((t gt 36e-9)*(t lt 41e-9) + (t gt 41e-9)*(t lt 46e-9)))
 
-* time each decision from its sampling edge
-let clock = (v(cka) + v(ckb)) gt vh
-let d0 = (v(xq.a0p) gt vh) or (v(xq.a0n) gt vh) or (v(xq.b0p) gt vh) or (v(xq.b0n) gt vh)
-let d1 = (v(xq.a1p) gt vh) or (v(xq.a1n) gt vh) or (v(xq.b1p) gt vh) or (v(xq.b1n) gt vh)
-let d2 = (v(xq.a2p) gt vh) or (v(xq.a2n) gt vh) or (v(xq.b2p) gt vh) or (v(xq.b2n) gt vh)
-let d3 = (v(xq.a3p) gt vh) or (v(xq.a3n) gt vh) or (v(xq.b3p) gt vh) or (v(xq.b3n) gt vh)
-let decision_ns = 0
-let edge = 2e-9
-while edge lt 53e-9
-  let inside = (time gt edge - 0.2e-9) and (time lt edge + 2.4e-9)
-  let sample = vecmin(time + 1 - clock*inside)
-  foreach c 0 1 2 3
-    let decided = vecmin(time + 1 - d$c*inside)
-    let decision_ns = (decision_ns + (decided - sample)*1e9 + abs(decision_ns - (decided - sample)*1e9))/2
-  end
-  let edge = edge + 5e-9
-end
+* V2 as held by OTA2
+let v2 = v(v2p) - v(v2n)
+meas tran v2_average avg v2 from=$&first_window to=$run_end
+let v2_mv = v2_average*1e3
 
-* The select timing allows 0.35 ns of clock generator delay, so a slower
-* generator would give the references time the chip does not have.
-print edge_delay_ns error_a_lsb error_b_lsb decision_ns
+let lsb_mv = lsb*1e3
+print edge_delay_ns select_delay_ns v2_mv lsb_mv decision_ns decision_excess_ns
+print error_a_lsb error_b_lsb
 print error_step1_lsb error_step2_lsb error_step3_lsb
-if edge_delay_ns le 0.35
-  print error_lsb
+
+* A decision slower than the one that timed the pointers would move its select
+* lines later than this run did, so the figure stands only without excess.
+if decision_excess_ns gt 0
+  echo "error: a decision came $&decision_excess_ns ns after the one that timed the pointers"
 else
-  echo "clock generator slower than the select timing allows"
+  print error_lsb
 end
 .endc
 

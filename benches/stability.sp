@@ -1,12 +1,17 @@
 Loop gain of the integrators, CMFB loops and bias loop
 
-* Supplies and stand-ins for the bias block, 20 uA sunk from each ibias
+.include $ROOT/spice/loop_filter.spice
+
 vdd vdd 0 {vdd}
 vpd pd 0 0
-ib1 ib1 0 20u
-ib2 ib2 0 20u
-vcm1 vcm1 0 0.4
-vcmr vcmr 0 0.3
+
+* Bias block and ladder
+* The reference is stiff here so that its AC drive reaches the V-to-I loop.
+vref vref 0 dc 0.3 ac 0
+xbias vref pd ib1 ib2 ilad pbias nbias vcm1 vdd 0 bias
+xladder ilad tap0 tap1 tap2 tap3 vcmr 0 ladder
+
+* Inputs at the common mode through the source resistance
 vin vin 0 0.4
 rinp vin vinp 100
 rinn vin vinn 100
@@ -17,55 +22,32 @@ rhi hi_src hi 500
 vlo lo_src 0 0
 rlo lo_src lo 500
 
-* First integrator, network as in the loop filter, probes at the outputs
+* Integrators with probes at the amplifier outputs
 xota1 vgp vgn o1p o1n vcm1 ib1 pd vdd 0 ota
 vp1p o1p v1p dc 0 ac 0
 vp1n v1n o1n dc 0 ac 0
 ip1p 0 v1p dc 0 ac 0
 ip1n v1n 0 dc 0 ac 0
-xrinp vinp vgp 0 rsil w=1u l=1069.8u m=1 b=0
-xrinn vinn vgn 0 rsil w=1u l=1069.8u m=1 b=0
-xc1p vgp v1n cap_cmim w=26.58u l=26.58u m=1
-xc1n vgn v1p cap_cmim w=26.58u l=26.58u m=1
-xresp vgp v2n 0 rppd w=1u l=486u m=1 b=0
-xresn vgn v2p 0 rppd w=1u l=486u m=1 b=0
-
-* DAC at code 2 (no current), its drains and wiring estimated at 60 fF
-idacp 0 vgp 0
-idacn 0 vgn 0
-cdacp vgp 0 60f
-cdacn vgn 0 60f
-
-* V1 wiring estimated at 20 fF
-cw1p v1p 0 20f
-cw1n v1n 0 20f
-
-* Second integrator, network as in the loop filter, probes at the outputs
 xota2 g2p g2n o2p o2n vcmr ib2 pd vdd 0 ota
 vp2p o2p v2p dc 0 ac 0
 vp2n v2n o2n dc 0 ac 0
 ip2p 0 v2p dc 0 ac 0
 ip2n v2n 0 dc 0 ac 0
-xr2p v1p g2p 0 rsil w=1u l=2184.6u m=1 b=0
-xr2n v1n g2n 0 rsil w=1u l=2184.6u m=1 b=0
-xc2p g2p v2n cap_cmim w=22.03u l=22.03u m=1
-xc2n g2n v2p cap_cmim w=22.03u l=22.03u m=1
-xcffp g2p v1p cap_cmim w=19.04u l=19.04u m=1
-xcffn g2n v1n cap_cmim w=19.04u l=19.04u m=1
-xce0p g2n hi cap_cmim w=2.47u l=2.47u m=1
-xce0n g2p lo cap_cmim w=2.47u l=2.47u m=1
-xce1p g2n hi cap_cmim w=2.47u l=2.47u m=1
-xce1n g2p lo cap_cmim w=2.47u l=2.47u m=1
-xce2p g2n lo cap_cmim w=2.47u l=2.47u m=1
-xce2n g2p hi cap_cmim w=2.47u l=2.47u m=1
-xce3p g2n lo cap_cmim w=2.47u l=2.47u m=1
-xce3n g2p hi cap_cmim w=2.47u l=2.47u m=1
+xnetwork vinp vinn vgp vgn v1p v1n g2p g2n v2p v2n hi lo hi lo lo hi lo hi 0 filter_network
 
-* Eight comparators on V2 in reset, taps of the ladder at tt
-vt0 tap0 0 0.225
-vt1 tap1 0 0.275
-vt2 tap2 0 0.325
-vt3 tap3 0 0.375
+* DAC at code 2, its wiring estimated at 40 fF
+xdac0 hi lo vgn vgp pbias nbias pd vdd 0 dac_unit
+xdac1 hi lo vgn vgp pbias nbias pd vdd 0 dac_unit
+xdac2 lo hi vgn vgp pbias nbias pd vdd 0 dac_unit
+xdac3 lo hi vgn vgp pbias nbias pd vdd 0 dac_unit
+cdacp vgp 0 40f
+cdacn vgn 0 40f
+
+* V1 wiring estimated at 20 fF
+cw1p v1p 0 20f
+cw1n v1n 0 20f
+
+* Eight comparators on V2 in reset
 xa0 v2p v2n tap0 tap3 0 ap0 an0 vdd 0 strongarm
 xa1 v2p v2n tap1 tap2 0 ap1 an1 vdd 0 strongarm
 xa2 v2p v2n tap2 tap1 0 ap2 an2 vdd 0 strongarm
@@ -75,9 +57,9 @@ xb1 v2p v2n tap1 tap2 0 bp1 bn1 vdd 0 strongarm
 xb2 v2p v2n tap2 tap1 0 bp2 bn2 vdd 0 strongarm
 xb3 v2p v2n tap3 tap0 0 bp3 bn3 vdd 0 strongarm
 
-* V2 wiring to both channels estimated at 30 fF
-cw2p v2p 0 30f
-cw2n v2n 0 30f
+* V2 wiring to both channels, 30 fF of route and 39 fF inside each channel
+cw2p v2p 0 108f
+cw2n v2n 0 108f
 
 * Hold the DC point with a gain of 10 around each integrator, open above 1 Hz
 rs1p v1n s1p 75k
@@ -99,27 +81,9 @@ icm1n 0 v1n dc 0 ac 0
 icm2p 0 v2p dc 0 ac 0
 icm2n 0 v2n dc 0 ac 0
 
-* Bias block with its loads, AC drive on its reference
-vbdd bvdd 0 {vdd}
-vbref bvref 0 dc 0.3 ac 0
-vbpd bpd 0 0
-
-xbbias bvref bpd bib1 bib2 bilad bpbias bnbias bvcm1 bvdd 0 bias
-
-* Loads: amplifier bias diodes, ladder, DAC unit gates, CMFB gate
-xbo1 bib1 bib1 bvdd bvdd sg13_lv_pmos w=8u l=1u ng=2 m=1
-xbo2 bib2 bib2 bvdd bvdd sg13_lv_pmos w=8u l=1u ng=2 m=1
-xblad bilad btap0 btap1 btap2 btap3 bvcmr 0 ladder
-xbu0 bvdd 0 bvg bvg bpbias bnbias bpd bvdd 0 dac_unit
-xbu1 bvdd 0 bvg bvg bpbias bnbias bpd bvdd 0 dac_unit
-xbu2 bvdd 0 bvg bvg bpbias bnbias bpd bvdd 0 dac_unit
-xbu3 bvdd 0 bvg bvg bpbias bnbias bpd bvdd 0 dac_unit
-vbg bvg 0 0.4
-xbcm 0 bvcm1 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
-
 .control
 set num_threads=1
-save xbbias.x v1p v1n v2p v2n o1p o1n o2p o2n vgp vgn g2p g2n vp1p#branch vp1n#branch vp2p#branch vp2n#branch
+save xbias.x v1p v1n v2p v2n o1p o1n o2p o2n vgp vgn g2p g2n vp1p#branch vp1n#branch vp2p#branch vp2n#branch
 op
 let v1_cm_v = (v(v1p) + v(v1n))/2
 let v2_cm_v = (v(v2p) + v(v2n))/2
@@ -221,10 +185,14 @@ let ota2_a0_db = 20*log10(gain2)
 print ota1_pm_deg ota2_pm_deg cmfb1_pm_deg cmfb2_pm_deg
 print ota1_ugf_mhz ota2_ugf_mhz cmfb1_ugf_mhz cmfb2_ugf_mhz ota1_a0_db ota2_a0_db
 
-alter vbref acmag=1
+alter cc2 capacitance=1e-18
+alter cd2 capacitance=1e-18
+alter icm2p acmag=0
+alter icm2n acmag=0
+alter vref acmag=1
 ac dec 40 1k 1g
 * Bias V-to-I loop from its unity-feedback follower response
-let bh = v(xbbias.x)
+let bh = v(xbias.x)
 let bt = bh/(1 - bh)
 let btmag = mag(bt)
 let btph = 180/pi*cph(bt)

@@ -6,16 +6,35 @@ comparator thresholds on the ladder
 vdd vdd 0 {vdd}
 vsw vsw 0 {vdd}
 
-* The bias block's PMOS mirror is a 200 uA source with 50 fF of drain capacitance.
-ilad vdd iin 200u
-clad iin 0 50f
+* Bias block and ladder, reference through its bench filter
+vpd pd0 0 0
+rpd pd0 pd 1k
+vref_source vref_source 0 0.3
+rref vref_source vref 1k
+cref vref 0 100n
+xbias vref pd ib1 ib2 iin pbias nbias vcm1 vdd 0 bias
+xload1 ib1 ib1 vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1
+xload2 ib2 ib2 vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1
 xladder iin tap0 tap1 tap2 tap3 vcmr 0 ladder
 
-* Step V2 by 1 mV a clock through 40 mV around each nominal threshold, which
-* covers the ladder's spread, moving in the middle of reset. Step n is
-* sampled by the edge at 3 ns + 5 ns * n.
-bstep vd 0 v = {-0.15 + 0.1*floor(max(floor((time - 1.75n)/5n), 0)/40) - 19.5m
-+ + 1m*(max(floor((time - 1.75n)/5n), 0) - 40*floor(max(floor((time - 1.75n)/5n), 0)/40))}
+* Hold each tap's operating point on a slow RC, so that the steps follow the
+* ladder's scale at each corner but not its kickback.
+rhold0 tap0 hold0 100meg
+chold0 hold0 0 1
+rhold1 tap1 hold1 100meg
+chold1 hold1 0 1
+rhold2 tap2 hold2 100meg
+chold2 hold2 0 1
+rhold3 tap3 hold3 100meg
+chold3 hold3 0 1
+
+* Step V2 by 1 mV a clock through 40 mV around each static threshold, moving
+* in the middle of reset. Step n is sampled by the edge at 3 ns + 5 ns * n.
+.func count(t) {max(floor((t - 1.75n)/5n), 0)}
+.func window(t) {floor(count(t)/40)}
+bstep vd 0 v = (window(time) < 0.5 ? v(hold0) - v(hold3) : window(time) < 1.5 ? v(hold1) - v(hold2)
++ : window(time) < 2.5 ? v(hold2) - v(hold1) : v(hold3) - v(hold0))
++ - 19.5m + 1m*(count(time) - 40*window(time))
 ecm cm 0 vcmr 0 1
 ev2p v2ps cm vd 0 0.5
 ev2n v2ns cm vd 0 -0.5
@@ -35,21 +54,13 @@ vhigh high0 0 {vdd}
 rhigh high0 high 2k
 rlow low 0 2k
 
-xch v2p v2n tap0 tap1 tap2 tap3 high low low low clk le outp0 outn0 outp1 outn1 outp2 outn2 outp3 outn3 vsw 0 channel
+xch v2p v2n tap0 tap1 tap2 tap3 high low low low clk le pd outp0 outn0 outp1 outn1 outp2 outn2 outp3 outn3 vsw 0 channel
 
-* estimated wire loads, 20 fF on routed nets and 10 fF on each reference line
+* estimated wiring from the ladder to the channel
 cw0 tap0 0 20f
 cw1 tap1 0 20f
 cw2 tap2 0 20f
 cw3 tap3 0 20f
-cw0p xch.refp0 0 10f
-cw0n xch.refn0 0 10f
-cw1p xch.refp1 0 10f
-cw1n xch.refn1 0 10f
-cw2p xch.refp2 0 10f
-cw2n xch.refn2 0 10f
-cw3p xch.refp3 0 10f
-cw3n xch.refn3 0 10f
 
 * SR latch inputs
 cloadp0 outp0 0 8f
@@ -84,7 +95,7 @@ foreach k 0 1 2 3
   let start = (200*$k + 2.5)*1e-9
   let inside = (time gt start) and (time lt start + 200e-9)
   let low = mean(inside*(v(outp$k) lt vh))*length(time)
-  let trip = -0.15 + 0.1*$k - 20e-3 + 1e-3*low
+  let trip = th$k - 20e-3 + 1e-3*low
   let error = abs(trip - th$k)
   let offset_mv = (offset_mv + error*1e3 + abs(offset_mv - error*1e3))/2
   let pct = 100*error/abs(th$k)

@@ -122,3 +122,114 @@ the pending list (``signoff/pending``).
      - The logic's bridge carries the full 1.5 ns logic budget as its delay, and
        ``ref_settle`` forces 3-tap steps in both channels.
      - ``ref_settle``
+
+Review of the first cut
+-----------------------
+
+The first transistor cut was reviewed in the same way after it converted, by
+reading its netlists, decks and results and by short runs of single benches. Its
+findings carry on the numbering above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RF13
+     - R_in and R_ref were sized from a nominal sheet resistance. The kit's rsil
+       model made R_ref/(4 R_in) 1.0015, so the 2 % that offsets the resonator
+       was missing, and the DC gain read 0.961 at tt (2.34 % of full scale).
+     - blocks the DC transfer rows
+     - R_in and R_ref are built from one rsil unit, 7 units for R_in
+       and 28 + 4/7 units of a 1.05 kohm unit for R_ref, so that R_ref/(4
+       R_in) is 1 + g. Full scale is referred to the input pins, and the DC
+       bench takes its ideal codes from the pin voltage behind its 100 ohm
+       sources.
+     - ``function_typical``, ``dc_transfer``; ``full_scale`` at every corner
+   * - RF14
+     - The DAC mirrors ran 0.15 V away from their diodes' drain voltage, so
+       full scale moved from 0.961 (ss_cold) to 1.014 (ff_hot) of R_in.
+     - blocks ``dc_transfer`` at ss_cold
+     - Not fixed yet. A replica bias that held the DAC sources and sinks at
+       0.40 V reached 0.2 % at every corner but did not start reliably and was
+       taken out. Full scale is now within 0.5 % at tt only (-3.8 % at
+       ss_cold, +1.7 % at ff_hot).
+     - ``full_scale`` at every corner (``full_scale_tracking``, pending)
+   * - RF15
+     - Full scale spread with a sigma of 1.64 % over 30 samples, from the V-to-I
+       amplifier's offset and the copy mirrors, and no bench saw it.
+     - blocks the DC transfer in mismatch
+     - Not fixed yet. The V-to-I pair and the copy mirrors need roughly 16 to
+       25 times their area, which changes the bias loop's stability and
+       start-up.
+     - ``full_scale`` sigma over 30 fixed-seed samples at tt
+       (``full_scale_spread``, pending)
+   * - RF16
+     - In power-down SEL0 stayed at VDD and reached the select latch's PMOS pass
+       device, whose well is the switched supply, so 18.4 uA flowed at ff_hot
+       while the bench, blind to the bridge's current, read 0.56 uA.
+     - blocks ``powerdown_current``, and the bench could not fail
+     - The select latch's input is a clocked inverter, so the select lines
+       reach gates only. ``powerdown`` adds the current that the logic's
+       outputs deliver at their drive resistors (23.7 uA with the first
+       latch, under 1 nA now).
+     - ``powerdown`` at ff_hot
+   * - RF17
+     - RF12 was not fixed. At ff_cold one unit of x1 was 0.29 V per side and V1
+       reached 0.095 V, where OTA1's gain halves at 0.14 to 0.16 V.
+     - may block the model rows at ff_cold
+     - C1 and C_ff are 1.3 times larger and R2 1.3 times smaller, and OTA1's
+       output sink is wider.
+     - ``ota_swing`` at ss_cold and ff_cold; ``make swing``
+   * - RF18
+     - Block benches fed the amplifiers with fixed 20 uA and 0.30 V at every
+       corner, while the real bias gives 15.0 to 28.6 uA and a ladder centre of
+       0.24 to 0.39 V.
+     - costs margin on ``model_sndr`` at ss_hot
+     - Every block bench takes its bias from the bias block and its references
+       from the ladder.
+     - ``ota_op``, ``stability``, ``loop_coeff``, ``threshold``
+   * - RF19
+     - ``ref_settle`` switched SEL at fixed times and printed its figure only if
+       CKA came within 0.35 ns of CLK, so 15 ps more of routing would have left
+       the row unprinted.
+     - could block ``reference_settling`` after extraction
+     - A first run measures the clock generator's delay and the slowest
+       decision, and the select lines move 1.5 ns of logic after it. The gate
+       is gone and the clock lines carry wire loads.
+     - ``ref_settle`` on the extracted channel and ladder; the figure is
+       withheld when a decision comes later than the one that timed the
+       pointers
+   * - RF20
+     - One DC run took 75 to 90 minutes a corner and CI 95 minutes on 8 cores.
+     - blocks CI on a small machine
+     - ``reltol=1e-3 method=gear xtrtol=3`` for every configuration. With
+       ``xtrtol=7`` the DC deck stopped at ff_hot 26 ns after PD release and
+       the start-up deck at ss_cold, both with 'timestep too small'.
+     - bench times printed by ``make test``
+   * - RF21
+     - The select latches had no reset, so an operating point could come up
+       with several switches on and the taps shorted.
+     - blocks a clean start and the faster options
+     - PD clears every select latch, and an RC node emptied by PD holds every
+       row off until the switched supply is up.
+     - ``ref_settle`` from power-down, ``channel_pd`` at ss_cold and ff_hot,
+       ``startup``
+   * - RF22
+     - One DC run showed the unit pattern 1010 with the pointer at 0, a bubble
+       that a comparator undecided by the next edge would leave in its latch.
+     - costs margin, and matters to the model
+     - The DC decks count rotation errors; the model's comparator keeps its
+       latch when its decision time exceeds the window.
+     - ``modulator_dc`` rotation errors; model (not yet run)
+   * - RF23
+     - SFDR read against the largest other line in the band would read about
+       61 dB from quantization noise alone in a 2048-point record.
+     - blocks ``model_sfdr``
+     - Records of about 32768 points and a spectrum measurement tested on a
+       noise-shaped record.
+     - model (not yet run)

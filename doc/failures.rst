@@ -118,12 +118,14 @@ Loop overloaded by a step during start-up
    both integrators saturated. The DC bench now applies its first input from
    the start and measures after 260 ns.
 
-DC gain short by about 4 % (open)
+DC gain short by about 4 %
    The first whole-modulator runs read mean codes of 1.031 and 2.953 at -0.5 and
-   +0.5 of full scale at tt, a gain of about 0.96. R_in is already 2 % under the
-   DAC's equivalent resistance for the resonator, and the source resistance and
-   the DAC current explain about 1 % more. The d/db overlap in the DAC units,
-   which adds about 1.5 fC to each 50 fC unit charge, is the first suspect.
+   +0.5 of full scale at tt, a gain of about 0.96. R_in and R_ref had been sized
+   from a nominal sheet resistance, and the kit's rsil model left R_ref/(4 R_in)
+   at 1.0015, so the 2 % that offsets the resonator was missing. The DAC mirrors
+   also ran 0.15 V from their diodes' drain voltage. R_in and R_ref now come
+   from one rsil unit with the ratio carrying 1 + g, and the mirrors copy at
+   their diodes' drain voltage.
 
 Runs killed by the bench time limit
    The first full DC run at tt was stopped after 30 minutes by the bench's time
@@ -138,3 +140,120 @@ Threshold search too narrow
 Bench instances read as behavioural sources
    ngspice read an instance named with a leading b as a behavioural source. The
    bias loop section names its elements with their element letter first.
+
+Amplifier swing short at the fast corners
+   Fed from the real bias block, OTA1's output stage left 244 mV of swing per
+   side at ff_cold and 237 mV at ff_hot, against 250 mV. The output sink's
+   Vdsat set the low side. The sink is now 64 um wide instead of 48 um, for 256
+   and 249 mV.
+
+First integrator near its rail at ff_cold
+   With one unit of x1 worth 0.29 V per side at ff_cold, V1 came within 0.1 V of
+   ground in the review's run. C1 and C_ff are now 1.3 times larger and R2 1.3
+   times smaller, which keeps the coefficients. A -3 dBFS sine at ff_cold now
+   keeps V1 between 0.155 and 0.629 V, 6 mV inside OTA1's swing, while V2
+   still swings far beyond OTA2's (an open item).
+
+Threshold search off centre with the real ladder
+   Fed from the bias block, the ladder's scale at ss_hot is 0.8 of typical, and
+   every trip point fell outside a search centred on the typical thresholds.
+   The steps now centre on each tap difference, held from the operating point
+   on a slow RC so that kickback does not move them.
+
+Comparator offset above its budget
+   Thirty fixed-seed samples gave an offset sigma of 11.9 mV against 10 mV. The
+   kit's mismatch model draws the channel length with an absolute sigma of
+   2 nm, which does not average over width, so the 0.2 um input pairs carry
+   1 % of current mismatch whatever their width. Trials on a copy of the cell
+   gave 11.1 mV with twice the width, 10.6 mV at 8/0.3 um and 8.5 mV at
+   12/0.4 um. The input pairs need a longer channel, which also loads the
+   reference lines, so the change waits for the drawn channel.
+
+Operating point singular at a ladder node
+   Decks that started in power-down, and the reference bench, fell back from
+   their operating point to a transient one with a singular matrix at an inner
+   ladder node. The rppd model loses its conductance at the kilovolt-level
+   voltages of Newton's first guesses, and an ideal 200 uA source, or the
+   floating switched supply in power-down, drove the ladder there. The
+   reference bench now feeds the ladder from the bias block's mirror.
+
+Reference bench with a second stable state
+   With resistive feedback, OTA2 in the reference bench has a second DC
+   solution with its outputs at VDD and its inputs above the input pair's
+   range, and source stepping found it at ss_cold. The operating point is now
+   taken with V2 and OTA2's inputs held near the intended state.
+
+Select latch input through an NMOS pass device
+   An NMOS-only pass device into the select latch, meant to keep the logic's
+   select lines out of the switched domain's wells, passed only 0.54 V at
+   ss_cold and the latch did not switch. The input is now a clocked inverter,
+   so the select lines reach gates only.
+
+Second DC solution in the switch bench
+   An unclocked keeper, with one shared 2 kohm drive for twelve low select
+   inputs, gave a second DC solution at ff_cold with several rows on, and the
+   bench read a met 0.17 kohm. The bench now checks that each line sits on
+   its own tap.
+
+Select latch reset ended before its supply rose
+   A reset taken from PD alone ended before the switched supply came up,
+   because PD falls fast while the header ramps the supply over about 8 ns,
+   and a row came up half set at ss_cold. A weak RC "wake" node, emptied by
+   PD, now holds every row off until the supply is up.
+
+Drawn comparators decided one way
+   In the first drawn channel every comparator decided low even 100 mV past
+   its threshold, because one internal track ran beside the inverted clock and
+   the clock edge kicked one side. Symmetric track order with shields,
+   mirrored and flipped devices and equal spans brought the offset to 2 mV.
+
+Drawn select latch failed to write
+   A falling node coupled its partner below ground through adjacent tracks,
+   and the weak pull-up could not recover while the latch was open. The
+   pull-up is wider and the two tracks are apart.
+
+Magic kept an old layout
+   Magic exits with 0 after a script error and left the previous GDS in
+   place, and once drew on top of an older cell in the build folder. The
+   layout rule deletes the GDS first and the scripts delete stale cells.
+
+Resistor ratio centred by accident
+   The first ratio of R_in and R_ref looked centred only because the two were
+   built from units of different widths, whose corner errors cancelled the
+   source resistance term. With one unit for both, a full scale referred to a
+   named source resistance spread by 1 % over the corners, so full scale is
+   referred to the input pins.
+
+Long-channel switches leaked into the bias amplifier
+   An L = 0.5 um switch and power-down clamp on the V-to-I amplifier's output
+   leaked 60 nA and 8 nA at ff_hot, which read as 4 mV and 0.6 mV of offset.
+   Long lv devices have a lower threshold here. The switches are now minimum
+   length and width, stacked where needed.
+
+DAC replica bias that would not start
+   A bias block that held replica DAC sources and sinks at 0.40 V with two
+   amplifiers reached full scale within 0.2 % at every corner, but its
+   operating point needed source stepping and its currents were 10 to 24 %
+   off 0.5 us after PD release at four corners. It was taken out again.
+
+Extracted comparators slow and offset
+   On the first extracted channel the reference bench read 2.99 LSB at
+   ss_hot, against 0.137 LSB on the schematic. Tracks that switch against each
+   other ran side by side in the comparator rows (6.8 fF between the two
+   internal nodes, 8.8 fF between the clock and its complement), and one
+   output carried 0.4 fF more than the other, which moved the trip points by
+   up to 2.25 mV and slowed decisions at 4 mV of overdrive from 0.44 ns to
+   0.81 ns. The comparators went metastable, the select lines, timed from the
+   slowest decision, then reached the other channel's latch after its enable
+   fell, and the reference lines floated. The tracks now have supply shields
+   and spacing, the output risers have equal lengths and each comparator's
+   metal is trimmed, which brings the trip points within 0.75 mV of the
+   schematic and the bench to 0.121 LSB.
+
+Reference bench blind to late decisions
+   The reference bench times the select lines from the slowest decision on
+   one edge, but later edges decided up to 0.37 ns slower, so the select
+   lines moved earlier than the logic would move them. Timed from the slowest
+   decision, the extracted channel's select latches missed the pointer and the
+   error rose to about 3 LSB. The bench now withholds its figure when any
+   decision is slower than the one that timed the pointers.

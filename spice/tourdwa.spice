@@ -15,7 +15,7 @@ xdac2 d2 db2 vgn vgp pbias nbias pd vdd vss dac_unit
 xdac3 d3 db3 vgn vgp pbias nbias pd vdd vss dac_unit
 
 * quantizer and clocks
-xquantizer v2p v2n ilad vcmr cka ckb lea leb sel0 sel1 sel2 sel3 d0 db0 d1 db1 d2 db2 d3 db3 vsw vss quantizer
+xquantizer v2p v2n ilad vcmr cka ckb lea leb pd sel0 sel1 sel2 sel3 d0 db0 d1 db1 d2 db2 d3 db3 vsw vss quantizer
 xclock clk pd cka ckb lea leb clk_logic vsw vdd vss clock_gen
 
 * pointer logic, co-simulated
@@ -29,6 +29,20 @@ alogic_out [ls0 ls1 ls2 ls3 lc0 lc1 lc2] [sel0_drive sel1_drive sel2_drive sel3_
 .model logic_input adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
 .model pointer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/pointer.vvp"] delay=1.5n
 .model logic_output dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p)
+
+* estimated wire loads on V2, the code lines and the DAC outputs
+cwv2p v2p vss 30f
+cwv2n v2n vss 30f
+cwd0 d0 vss 20f
+cwd1 d1 vss 20f
+cwd2 d2 vss 20f
+cwd3 d3 vss 20f
+cwdb0 db0 vss 20f
+cwdb1 db1 vss 20f
+cwdb2 db2 vss 20f
+cwdb3 db3 vss 20f
+cwgp vgp vss 40f
+cwgn vgn vss 40f
 
 * standard-cell output drive and pin loads
 rsel0 sel0_drive sel0 2k

@@ -32,19 +32,53 @@ step "pointer testbench" {vvp -n build/test/pointer_tb.vvp}
 step "DC code measurement" {tclsh tests/dc_codes_test.tcl}
 step "bench time report" {tclsh tests/bench_times_test.tcl}
 
-# signoff on every configuration
+# start signoff on every configuration side by side
+proc collect {name channel} {
+    global done
+    while {[gets $channel line] >= 0} { puts "$name: $line" }
+    flush stdout
+    if {[eof $channel]} {
+        fconfigure $channel -blocking 1
+        set done($name) [catch {close $channel} message]
+        if {$done($name)} { puts "$name: $message" }
+    }
+}
+
+set configs {}
 foreach config [lsort [glob signoff/*.toml]] {
     if {[string match *.limits.toml $config]} continue
     set name [file rootname [file tail $config]]
-    step "signoff run $config" [list signoff run $config]
-    if {[catch {bench_times::report $name [file join build signoff $name spec]} seconds]} {
-        puts "check: no bench times for $name ($seconds)"
+    lappend configs $name $config
+    puts "check: signoff run $config started"
+    set channel [open [list |signoff run $config 2>@1] r]
+    fconfigure $channel -blocking 0 -buffering line
+    fileevent $channel readable [list collect $name $channel]
+}
+set start [clock seconds]
+foreach {name config} $configs {
+    if {![info exists done($name)]} { vwait done($name) }
+}
+set seconds [expr {[clock seconds] - $start}]
+
+# report each configuration and its bench times
+foreach {name config} $configs {
+    if {$done($name) == 0} {
+        incr passed
+        puts "check: signoff run $config passed"
+    } else {
+        incr failed
+        lappend misses "signoff run $config"
+        puts "check: signoff run $config FAILED"
+    }
+    if {[catch {bench_times::report $name [file join build signoff $name spec]} bench_seconds]} {
+        puts "check: no bench times for $name ($bench_seconds)"
         incr failed
         lappend misses "bench times of $name"
     } else {
-        incr total_seconds $seconds
+        incr total_seconds $bench_seconds
     }
 }
+puts "check: signoff took $seconds s side by side"
 puts [format "time: %-12s %-16s %6d s" all total $total_seconds]
 
 # open items

@@ -29,6 +29,17 @@ proc write_codes {path patterns {header "time v(clk) v(d0) v(d1) v(d2) v(d3)"}} 
     close $channel
 }
 
+# add a constant differential input column to a table
+proc add_input {path vin} {
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    set channel [open $path w]
+    puts $channel "[lindex $lines 0] v(vin)"
+    foreach line [lrange $lines 1 end] { puts $channel "$line $vin" }
+    close $channel
+}
+
 # thermometer runs that rotate as the pointer logic rotates them
 proc rotating {codes {pointer 0}} {
     set result {}
@@ -106,6 +117,39 @@ test broken-run {a pattern that is no cyclic run counts} -body {
 test steady-rotation {a steady code of 2 rotates by two} -body {
     dc_codes::rotation_errors [rotating [repeat_code 2 20] 1]
 } -result {0}
+
+test pins-low {code 1 against -0.297 V at the pins is -0.5 % of full scale} -body {
+    set codes [concat [repeat_code 0 4] [repeat_code 1 100]]
+    write_codes $data [rotating $codes]
+    add_input $data -0.297
+    set f [dc_codes::figures $data {20n:1} 0.6]
+    list [dict get $f ideal_code_1] [dict get $f error_code1_pct] [dict get $f error_pct]
+} -result {1.01000 -0.5000 0.5000}
+
+test pins-high {code 3 against +0.297 V at the pins is +0.5 % of full scale} -body {
+    set codes [concat [repeat_code 0 4] [repeat_code 3 100]]
+    write_codes $data [rotating $codes]
+    add_input $data 0.297
+    dict get [dc_codes::figures $data {20n:3} 0.6] error_code3_pct
+} -result {0.5000}
+
+test pins-full-scale {half the full scale doubles the input's weight} -body {
+    set codes [concat [repeat_code 0 4] [repeat_code 3 100]]
+    write_codes $data [rotating $codes]
+    add_input $data 0.297
+    dict get [dc_codes::figures $data {20n:3} 0.3] ideal_code_3
+} -result {3.98000}
+
+test pins-missing-input {the pins mode without an input column fails} -body {
+    write_codes $data [rotating [concat [repeat_code 0 4] [repeat_code 1 100]]]
+    dc_codes::figures $data {20n:1} 0.6
+} -returnCodes error -result {no column vin}
+
+test pins-bad-full-scale {a full scale that is no positive number fails} -body {
+    write_codes $data [rotating [concat [repeat_code 0 4] [repeat_code 1 100]]]
+    add_input $data -0.3
+    dc_codes::figures $data {20n:1} 0
+} -returnCodes error -result {'0' is no full scale}
 
 test missing-file {a missing file fails} -body {
     dc_codes::figures [file join [temporaryDirectory] none.txt] {20n:1}

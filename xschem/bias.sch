@@ -45,18 +45,6 @@ C {lab_pin.sym} 1120 100 0 0 {name=l18 sig_type=std_logic lab=g}
 C {lab_pin.sym} 1160 70 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1160 100 0 1 {name=l20 sig_type=std_logic lab=vdd}
 T {same as M3, feeds R_ref} 1080 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1400 100 0 0 {name=R1 w=1e-6 l=1429e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1400 70 0 0 {name=l21 sig_type=std_logic lab=x}
-C {lab_pin.sym} 1400 130 0 0 {name=l22 sig_type=std_logic lab=r1}
-T {10 kohm unit, three make R_ref} 1340 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 100 320 0 0 {name=R2 w=1e-6 l=1429e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 290 0 0 {name=l23 sig_type=std_logic lab=r1}
-C {lab_pin.sym} 100 350 0 0 {name=l24 sig_type=std_logic lab=r2}
-T {10 kohm unit, three make R_ref} 40 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 360 320 0 0 {name=R3 w=1e-6 l=1429e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 360 290 0 0 {name=l25 sig_type=std_logic lab=r2}
-C {lab_pin.sym} 360 350 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {10 kohm unit, three make R_ref} 300 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 320 0 0 {name=M6 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 350 0 1 {name=l27 sig_type=std_logic lab=t}
 C {lab_pin.sym} 600 320 0 0 {name=l28 sig_type=std_logic lab=g}
@@ -251,3 +239,233 @@ C {lab_pin.sym} 1380 1420 0 0 {name=l150 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 1420 1390 0 1 {name=l151 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 1420 0 1 {name=l152 sig_type=std_logic lab=vdd}
 T {L=0.5u for low leakage while off} 1340 1470 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 100 1640 0 0 {name=RR1 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 1610 0 0 {name=l1000 sig_type=std_logic lab=x}
+C {lab_pin.sym} 100 1670 0 0 {name=l1001 sig_type=std_logic lab=r1}
+T {R_ref unit 1 of 28 in series, same unit as the 7 of R_in} 40 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 360 1640 0 0 {name=RR2 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 360 1610 0 0 {name=l1002 sig_type=std_logic lab=r1}
+C {lab_pin.sym} 360 1670 0 0 {name=l1003 sig_type=std_logic lab=r2}
+T {R_ref unit 2 of 28 in series, same unit as the 7 of R_in} 300 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 620 1640 0 0 {name=RR3 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 620 1610 0 0 {name=l1004 sig_type=std_logic lab=r2}
+C {lab_pin.sym} 620 1670 0 0 {name=l1005 sig_type=std_logic lab=r3}
+T {R_ref unit 3 of 28 in series, same unit as the 7 of R_in} 560 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 880 1640 0 0 {name=RR4 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 880 1610 0 0 {name=l1006 sig_type=std_logic lab=r3}
+C {lab_pin.sym} 880 1670 0 0 {name=l1007 sig_type=std_logic lab=r4}
+T {R_ref unit 4 of 28 in series, same unit as the 7 of R_in} 820 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1140 1640 0 0 {name=RR5 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1140 1610 0 0 {name=l1008 sig_type=std_logic lab=r4}
+C {lab_pin.sym} 1140 1670 0 0 {name=l1009 sig_type=std_logic lab=r5}
+T {R_ref unit 5 of 28 in series, same unit as the 7 of R_in} 1080 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1400 1640 0 0 {name=RR6 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 1610 0 0 {name=l1010 sig_type=std_logic lab=r5}
+C {lab_pin.sym} 1400 1670 0 0 {name=l1011 sig_type=std_logic lab=r6}
+T {R_ref unit 6 of 28 in series, same unit as the 7 of R_in} 1340 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 100 1860 0 0 {name=RR7 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 1830 0 0 {name=l1012 sig_type=std_logic lab=r6}
+C {lab_pin.sym} 100 1890 0 0 {name=l1013 sig_type=std_logic lab=r7}
+T {R_ref unit 7 of 28 in series, same unit as the 7 of R_in} 40 1910 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 360 1860 0 0 {name=RR8 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 360 1830 0 0 {name=l1014 sig_type=std_logic lab=r7}
+C {lab_pin.sym} 360 1890 0 0 {name=l1015 sig_type=std_logic lab=r8}
+T {R_ref unit 8 of 28 in series, same unit as the 7 of R_in} 300 1910 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 620 1860 0 0 {name=RR9 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 620 1830 0 0 {name=l1016 sig_type=std_logic lab=r8}
+C {lab_pin.sym} 620 1890 0 0 {name=l1017 sig_type=std_logic lab=r9}
+T {R_ref unit 9 of 28 in series, same unit as the 7 of R_in} 560 1910 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 880 1860 0 0 {name=RR10 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 880 1830 0 0 {name=l1018 sig_type=std_logic lab=r9}
+C {lab_pin.sym} 880 1890 0 0 {name=l1019 sig_type=std_logic lab=r10}
+T {R_ref unit 10 of 28 in series, same unit as the 7 of R_in} 820 1910 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1140 1860 0 0 {name=RR11 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1140 1830 0 0 {name=l1020 sig_type=std_logic lab=r10}
+C {lab_pin.sym} 1140 1890 0 0 {name=l1021 sig_type=std_logic lab=r11}
+T {R_ref unit 11 of 28 in series, same unit as the 7 of R_in} 1080 1910 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1400 1860 0 0 {name=RR12 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 1830 0 0 {name=l1022 sig_type=std_logic lab=r11}
+C {lab_pin.sym} 1400 1890 0 0 {name=l1023 sig_type=std_logic lab=r12}
+T {R_ref unit 12 of 28 in series, same unit as the 7 of R_in} 1340 1910 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 100 2080 0 0 {name=RR13 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 2050 0 0 {name=l1024 sig_type=std_logic lab=r12}
+C {lab_pin.sym} 100 2110 0 0 {name=l1025 sig_type=std_logic lab=r13}
+T {R_ref unit 13 of 28 in series, same unit as the 7 of R_in} 40 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 360 2080 0 0 {name=RR14 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 360 2050 0 0 {name=l1026 sig_type=std_logic lab=r13}
+C {lab_pin.sym} 360 2110 0 0 {name=l1027 sig_type=std_logic lab=r14}
+T {R_ref unit 14 of 28 in series, same unit as the 7 of R_in} 300 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 620 2080 0 0 {name=RR15 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 620 2050 0 0 {name=l1028 sig_type=std_logic lab=r14}
+C {lab_pin.sym} 620 2110 0 0 {name=l1029 sig_type=std_logic lab=r15}
+T {R_ref unit 15 of 28 in series, same unit as the 7 of R_in} 560 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 880 2080 0 0 {name=RR16 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 880 2050 0 0 {name=l1030 sig_type=std_logic lab=r15}
+C {lab_pin.sym} 880 2110 0 0 {name=l1031 sig_type=std_logic lab=r16}
+T {R_ref unit 16 of 28 in series, same unit as the 7 of R_in} 820 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1140 2080 0 0 {name=RR17 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1140 2050 0 0 {name=l1032 sig_type=std_logic lab=r16}
+C {lab_pin.sym} 1140 2110 0 0 {name=l1033 sig_type=std_logic lab=r17}
+T {R_ref unit 17 of 28 in series, same unit as the 7 of R_in} 1080 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1400 2080 0 0 {name=RR18 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 2050 0 0 {name=l1034 sig_type=std_logic lab=r17}
+C {lab_pin.sym} 1400 2110 0 0 {name=l1035 sig_type=std_logic lab=r18}
+T {R_ref unit 18 of 28 in series, same unit as the 7 of R_in} 1340 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 100 2300 0 0 {name=RR19 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 2270 0 0 {name=l1036 sig_type=std_logic lab=r18}
+C {lab_pin.sym} 100 2330 0 0 {name=l1037 sig_type=std_logic lab=r19}
+T {R_ref unit 19 of 28 in series, same unit as the 7 of R_in} 40 2350 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 360 2300 0 0 {name=RR20 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 360 2270 0 0 {name=l1038 sig_type=std_logic lab=r19}
+C {lab_pin.sym} 360 2330 0 0 {name=l1039 sig_type=std_logic lab=r20}
+T {R_ref unit 20 of 28 in series, same unit as the 7 of R_in} 300 2350 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 620 2300 0 0 {name=RR21 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 620 2270 0 0 {name=l1040 sig_type=std_logic lab=r20}
+C {lab_pin.sym} 620 2330 0 0 {name=l1041 sig_type=std_logic lab=r21}
+T {R_ref unit 21 of 28 in series, same unit as the 7 of R_in} 560 2350 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 880 2300 0 0 {name=RR22 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 880 2270 0 0 {name=l1042 sig_type=std_logic lab=r21}
+C {lab_pin.sym} 880 2330 0 0 {name=l1043 sig_type=std_logic lab=r22}
+T {R_ref unit 22 of 28 in series, same unit as the 7 of R_in} 820 2350 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1140 2300 0 0 {name=RR23 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1140 2270 0 0 {name=l1044 sig_type=std_logic lab=r22}
+C {lab_pin.sym} 1140 2330 0 0 {name=l1045 sig_type=std_logic lab=r23}
+T {R_ref unit 23 of 28 in series, same unit as the 7 of R_in} 1080 2350 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1400 2300 0 0 {name=RR24 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 2270 0 0 {name=l1046 sig_type=std_logic lab=r23}
+C {lab_pin.sym} 1400 2330 0 0 {name=l1047 sig_type=std_logic lab=r24}
+T {R_ref unit 24 of 28 in series, same unit as the 7 of R_in} 1340 2350 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 100 2520 0 0 {name=RR25 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 2490 0 0 {name=l1048 sig_type=std_logic lab=r24}
+C {lab_pin.sym} 100 2550 0 0 {name=l1049 sig_type=std_logic lab=r25}
+T {R_ref unit 25 of 28 in series, same unit as the 7 of R_in} 40 2570 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 360 2520 0 0 {name=RR26 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 360 2490 0 0 {name=l1050 sig_type=std_logic lab=r25}
+C {lab_pin.sym} 360 2550 0 0 {name=l1051 sig_type=std_logic lab=r26}
+T {R_ref unit 26 of 28 in series, same unit as the 7 of R_in} 300 2570 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 620 2520 0 0 {name=RR27 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 620 2490 0 0 {name=l1052 sig_type=std_logic lab=r26}
+C {lab_pin.sym} 620 2550 0 0 {name=l1053 sig_type=std_logic lab=r27}
+T {R_ref unit 27 of 28 in series, same unit as the 7 of R_in} 560 2570 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 880 2520 0 0 {name=RR28 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 880 2490 0 0 {name=l1054 sig_type=std_logic lab=r27}
+C {lab_pin.sym} 880 2550 0 0 {name=l1055 sig_type=std_logic lab=r28}
+T {R_ref unit 28 of 28 in series, same unit as the 7 of R_in} 820 2570 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1140 2520 0 0 {name=RP11 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1140 2490 0 0 {name=l1056 sig_type=std_logic lab=r28}
+C {lab_pin.sym} 1140 2550 0 0 {name=l1057 sig_type=std_logic lab=p11}
+T {string 1 of 7 in parallel, 4 units each, add 4/7 unit for 1 + g} 1080 2570 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1400 2520 0 0 {name=RP12 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 2490 0 0 {name=l1058 sig_type=std_logic lab=p11}
+C {lab_pin.sym} 1400 2550 0 0 {name=l1059 sig_type=std_logic lab=p12}
+T {string 1 of 7 in parallel, 4 units each, add 4/7 unit for 1 + g} 1340 2570 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 100 2740 0 0 {name=RP13 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 2710 0 0 {name=l1060 sig_type=std_logic lab=p12}
+C {lab_pin.sym} 100 2770 0 0 {name=l1061 sig_type=std_logic lab=p13}
+T {string 1 of 7 in parallel, 4 units each, add 4/7 unit for 1 + g} 40 2790 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 360 2740 0 0 {name=RP14 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 360 2710 0 0 {name=l1062 sig_type=std_logic lab=p13}
+C {lab_pin.sym} 360 2770 0 0 {name=l1063 sig_type=std_logic lab=vss}
+T {string 1 of 7 in parallel, 4 units each, add 4/7 unit for 1 + g} 300 2790 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 620 2740 0 0 {name=RP21 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 620 2710 0 0 {name=l1064 sig_type=std_logic lab=r28}
+C {lab_pin.sym} 620 2770 0 0 {name=l1065 sig_type=std_logic lab=p21}
+T {string 2 of 7 in parallel, 4 units each, add 4/7 unit for 1 + g} 560 2790 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 880 2740 0 0 {name=RP22 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 880 2710 0 0 {name=l1066 sig_type=std_logic lab=p21}
+C {lab_pin.sym} 880 2770 0 0 {name=l1067 sig_type=std_logic lab=p22}
+T {string 2 of 7 in parallel, 4 units each, add 4/7 unit for 1 + g} 820 2790 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1140 2740 0 0 {name=RP23 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1140 2710 0 0 {name=l1068 sig_type=std_logic lab=p22}
+C {lab_pin.sym} 1140 2770 0 0 {name=l1069 sig_type=std_logic lab=p23}
+T {string 2 of 7 in parallel, 4 units each, add 4/7 unit for 1 + g} 1080 2790 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1400 2740 0 0 {name=RP24 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 2710 0 0 {name=l1070 sig_type=std_logic lab=p23}
+C {lab_pin.sym} 1400 2770 0 0 {name=l1071 sig_type=std_logic lab=vss}
+T {string 2 of 7 in parallel, 4 units each, add 4/7 unit for 1 + g} 1340 2790 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 100 2960 0 0 {name=RP31 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 2930 0 0 {name=l1072 sig_type=std_logic lab=r28}
+C {lab_pin.sym} 100 2990 0 0 {name=l1073 sig_type=std_logic lab=p31}
+T {string 3 of 7 in parallel, 4 units each, add 4/7 unit for 1 + g} 40 3010 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 360 2960 0 0 {name=RP32 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 360 2930 0 0 {name=l1074 sig_type=std_logic lab=p31}
+C {lab_pin.sym} 360 2990 0 0 {name=l1075 sig_type=std_logic lab=p32}
+T {string 3 of 7 in parallel, 4 units each, add 4/7 unit for 1 + g} 300 3010 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 620 2960 0 0 {name=RP33 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 620 2930 0 0 {name=l1076 sig_type=std_logic lab=p32}
+C {lab_pin.sym} 620 2990 0 0 {name=l1077 sig_type=std_logic lab=p33}
+T {string 3 of 7 in parallel, 4 units each, add 4/7 unit for 1 + g} 560 3010 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 880 2960 0 0 {name=RP34 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 880 2930 0 0 {name=l1078 sig_type=std_logic lab=p33}
+C {lab_pin.sym} 880 2990 0 0 {name=l1079 sig_type=std_logic lab=vss}
+T {string 3 of 7 in parallel, 4 units each, add 4/7 unit for 1 + g} 820 3010 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1140 2960 0 0 {name=RP41 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1140 2930 0 0 {name=l1080 sig_type=std_logic lab=r28}
+C {lab_pin.sym} 1140 2990 0 0 {name=l1081 sig_type=std_logic lab=p41}
+T {string 4 of 7 in parallel, 4 units each, add 4/7 unit for 1 + g} 1080 3010 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1400 2960 0 0 {name=RP42 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 2930 0 0 {name=l1082 sig_type=std_logic lab=p41}
+C {lab_pin.sym} 1400 2990 0 0 {name=l1083 sig_type=std_logic lab=p42}
+T {string 4 of 7 in parallel, 4 units each, add 4/7 unit for 1 + g} 1340 3010 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 100 3180 0 0 {name=RP43 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 3150 0 0 {name=l1084 sig_type=std_logic lab=p42}
+C {lab_pin.sym} 100 3210 0 0 {name=l1085 sig_type=std_logic lab=p43}
+T {string 4 of 7 in parallel, 4 units each, add 4/7 unit for 1 + g} 40 3230 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 360 3180 0 0 {name=RP44 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 360 3150 0 0 {name=l1086 sig_type=std_logic lab=p43}
+C {lab_pin.sym} 360 3210 0 0 {name=l1087 sig_type=std_logic lab=vss}
+T {string 4 of 7 in parallel, 4 units each, add 4/7 unit for 1 + g} 300 3230 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 620 3180 0 0 {name=RP51 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 620 3150 0 0 {name=l1088 sig_type=std_logic lab=r28}
+C {lab_pin.sym} 620 3210 0 0 {name=l1089 sig_type=std_logic lab=p51}
+T {string 5 of 7 in parallel, 4 units each, add 4/7 unit for 1 + g} 560 3230 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 880 3180 0 0 {name=RP52 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 880 3150 0 0 {name=l1090 sig_type=std_logic lab=p51}
+C {lab_pin.sym} 880 3210 0 0 {name=l1091 sig_type=std_logic lab=p52}
+T {string 5 of 7 in parallel, 4 units each, add 4/7 unit for 1 + g} 820 3230 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1140 3180 0 0 {name=RP53 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1140 3150 0 0 {name=l1092 sig_type=std_logic lab=p52}
+C {lab_pin.sym} 1140 3210 0 0 {name=l1093 sig_type=std_logic lab=p53}
+T {string 5 of 7 in parallel, 4 units each, add 4/7 unit for 1 + g} 1080 3230 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1400 3180 0 0 {name=RP54 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 3150 0 0 {name=l1094 sig_type=std_logic lab=p53}
+C {lab_pin.sym} 1400 3210 0 0 {name=l1095 sig_type=std_logic lab=vss}
+T {string 5 of 7 in parallel, 4 units each, add 4/7 unit for 1 + g} 1340 3230 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 100 3400 0 0 {name=RP61 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 3370 0 0 {name=l1096 sig_type=std_logic lab=r28}
+C {lab_pin.sym} 100 3430 0 0 {name=l1097 sig_type=std_logic lab=p61}
+T {string 6 of 7 in parallel, 4 units each, add 4/7 unit for 1 + g} 40 3450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 360 3400 0 0 {name=RP62 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 360 3370 0 0 {name=l1098 sig_type=std_logic lab=p61}
+C {lab_pin.sym} 360 3430 0 0 {name=l1099 sig_type=std_logic lab=p62}
+T {string 6 of 7 in parallel, 4 units each, add 4/7 unit for 1 + g} 300 3450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 620 3400 0 0 {name=RP63 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 620 3370 0 0 {name=l1100 sig_type=std_logic lab=p62}
+C {lab_pin.sym} 620 3430 0 0 {name=l1101 sig_type=std_logic lab=p63}
+T {string 6 of 7 in parallel, 4 units each, add 4/7 unit for 1 + g} 560 3450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 880 3400 0 0 {name=RP64 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 880 3370 0 0 {name=l1102 sig_type=std_logic lab=p63}
+C {lab_pin.sym} 880 3430 0 0 {name=l1103 sig_type=std_logic lab=vss}
+T {string 6 of 7 in parallel, 4 units each, add 4/7 unit for 1 + g} 820 3450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1140 3400 0 0 {name=RP71 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1140 3370 0 0 {name=l1104 sig_type=std_logic lab=r28}
+C {lab_pin.sym} 1140 3430 0 0 {name=l1105 sig_type=std_logic lab=p71}
+T {string 7 of 7 in parallel, 4 units each, add 4/7 unit for 1 + g} 1080 3450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1400 3400 0 0 {name=RP72 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 3370 0 0 {name=l1106 sig_type=std_logic lab=p71}
+C {lab_pin.sym} 1400 3430 0 0 {name=l1107 sig_type=std_logic lab=p72}
+T {string 7 of 7 in parallel, 4 units each, add 4/7 unit for 1 + g} 1340 3450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 100 3620 0 0 {name=RP73 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 3590 0 0 {name=l1108 sig_type=std_logic lab=p72}
+C {lab_pin.sym} 100 3650 0 0 {name=l1109 sig_type=std_logic lab=p73}
+T {string 7 of 7 in parallel, 4 units each, add 4/7 unit for 1 + g} 40 3670 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 360 3620 0 0 {name=RP74 w=1e-6 l=151.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 360 3590 0 0 {name=l1110 sig_type=std_logic lab=p73}
+C {lab_pin.sym} 360 3650 0 0 {name=l1111 sig_type=std_logic lab=vss}
+T {string 7 of 7 in parallel, 4 units each, add 4/7 unit for 1 + g} 300 3670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 3900 0 0 {name=M35 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 3870 0 1 {name=l1200 sig_type=std_logic lab=t}
+C {lab_pin.sym} 80 3900 0 0 {name=l1201 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 120 3930 0 1 {name=l1202 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 3900 0 1 {name=l1203 sig_type=std_logic lab=vss}
+T {minimum size, holds the amplifier tail low while off} 40 3950 0 0 0.2 0.2 {}

@@ -15,12 +15,12 @@ C {opin.sym} 700 -200 0 0 {name=p106 lab=clk_logic}
 C {iopin.sym} 810 -200 0 0 {name=p107 lab=vsw}
 C {iopin.sym} 920 -200 0 0 {name=p108 lab=vdd}
 C {iopin.sym} 1030 -200 0 0 {name=p109 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 100 0 0 {name=MH l=0.4u w=3000u ng=300 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 100 0 0 {name=MH l=0.4u w=4500u ng=450 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 130 0 1 {name=l1 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 80 100 0 0 {name=l2 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 120 70 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 100 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {thick oxide for low leakage, about 5 ohm on} 40 150 0 0 0.2 0.2 {}
+T {thick oxide for low leakage, about 3.5 ohm on, 1.5 times wider for 20 mV at ff_hot} 40 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 360 100 0 0 {name=C1 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
 C {lab_pin.sym} 360 70 0 0 {name=l5 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 360 130 0 0 {name=l6 sig_type=std_logic lab=vss}

@@ -74,3 +74,9 @@ C {lab_pin.sym} 860 320 0 0 {name=l38 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 900 350 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 900 320 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {minimum inverter, static signal} 820 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 320 0 0 {name=M11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1160 290 0 1 {name=l200 sig_type=std_logic lab=snk}
+C {lab_pin.sym} 1120 320 0 0 {name=l201 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1160 350 0 1 {name=l202 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1160 320 0 1 {name=l203 sig_type=std_logic lab=vss}
+T {minimum size, holds the sink node low while off} 1080 370 0 0 0.2 0.2 {}

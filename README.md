@@ -32,38 +32,68 @@ Data-Weighted Averaging" (section "CT ΣΔ TI-RDWA ADC Architecture").
 ## Results
 
 Every figure below names the run that made it and whether it comes from the
-schematic (transistors), the model or an extracted layout. Nothing is drawn or
-modelled yet, so every figure is from schematic transistors.
+schematic (transistors), an extracted layout or the model. The model is not
+built yet. The ladder and one quantizer channel are drawn, and every bench
+that contains them simulates their extraction (capacitance only) inside
+schematic transistors of the other blocks.
 
-The figures come from one run of `make test` (signoff run of `signoff/tourdwa.toml`
-and `signoff/blocks.toml`) on a clean clone of the project, all on schematic
-transistors with the kit's models. Block figures marked with their corner are
-the worst over the five corners unless the row names fewer.
+The DC, start-up, power-down and reference figures come from `signoff sim`
+runs of this revision with the extracted channel and ladder; the stability
+and bias figures, which do not depend on the channel, from one `make test`
+run of the same revision on the work tree. All use
+`reltol=1e-3 method=gear xtrtol=3`. A figure with a corner is the worst over
+the corners that its row names.
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
-| function_typical, DC transfer at tt | 2 % FS | 2.34 % (mean codes 1.031, 2.000, 2.953) | tt | not met, pending |
-| dc_transfer | 2 % FS | 0.78 % (ss_cold) to 3.91 % (ff_hot); 2.34 % at tt, ss_hot and ff_cold | all five | not met, pending |
-| rotation errors in the DC runs | 0 | 0 | all five | met |
-| power | 13 mW | 5.59 mW | tt | met |
-| reference_settling | 0.25 LSB | 0.137 LSB | ss_hot | met on the schematic |
-| startup_bias | 5 % | 0.034 % | ss_cold | met |
+| function_typical | 2 % FS | 1.67 % (mean codes 1.031, 2.000, 2.953 against 1.013, 2, 2.987 from the pins) | tt | met |
+| dc_transfer | 2 % FS | 1.67 % at tt; 0.28 % ss_hot, 1.47 % ss_cold, 0.90 % ff_hot, 0.78 % ff_cold | all five | met |
+| rotation errors in the DC runs | 0 | 17 at ss_hot, 18 at ss_cold, 5 at ff_cold, 0 at tt and ff_hot | all five | listed, pending |
+| power | 13 mW | 5.64 mW | tt | met |
+| reference_settling | 0.25 LSB | withheld: 0.121 LSB with the pointers timed from the first edge, but a later decision came 0.37 ns slower | ss_hot | not met, pending |
+| startup_bias | 5 % | 0.038 % | ss_cold | met |
 | startup_codes | 0 end codes | 0 | ss_cold | met |
-| powerdown_current | 5 uA | 0.56 uA | ff_hot | met |
-| ota1_stability, ota2_stability | 45 deg | 77.6 and 93.8 deg | all five | met |
-| cmfb1_stability, cmfb2_stability | 45 deg | 61.0 and 64.7 deg | all five | met |
-| bias_stability | 45 deg | 54.4 deg | all five | met |
-| bias_startup | 5 % | 1.51 % | all five | met |
+| powerdown_current | 5 uA | 0.93 uA, the logic's select lines included | ff_hot | met |
+| ota1_stability, ota2_stability | 45 deg | 65.3 and 95.4 deg | all five | met |
+| cmfb1_stability, cmfb2_stability | 45 deg | 59.0 and 63.4 deg | all five | met |
+| bias_stability | 45 deg | 56.5 deg | all five | met |
+| bias_startup | 5 % | 1.56 % | all five | met |
 | logic_reset | 0 unknown outputs | 0 | Icarus | met |
 | model_agreement, model_sndr, model_sfdr | | | | model not built, pending |
 | logic_bench and the flow's timing rows | | | | not built, pending |
 
-Power in the DC runs is 3.65 mW at ss_hot, 4.75 mW at ss_cold, 6.46 mW at
-ff_hot and 8.55 mW at ff_cold. One DC run takes 75 to 90 minutes of ngspice time
-at each corner, so `make test` took 95 minutes on 8 cores. Thermal noise is not simulated in any of these runs.
+Power in the DC runs is 3.68 mW at ss_hot, 4.77 mW at ss_cold, 6.50 mW at
+ff_hot and 8.55 mW at ff_cold. With the schematic channel the same runs read
+1.67 % at tt and 1.68 % at ff_hot, with one rotation error at ff_cold. The
+comparators of the extracted channel decide in 0.7 to 1.05 ns at small
+overdrive, against the plan's 0.5 ns, so the pointer for the next channel can
+arrive after its select latch has closed; that is behind both the withheld
+reference figure and the rotation errors. Thermal noise is not simulated in any of these
+runs. The block rows of `signoff/blocks.toml` and the drawn blocks' own rows
+are in `doc/datasheet.rst`. Rows that are not met yet, and parts not built yet,
+are listed in `signoff/pending`, which CI prints.
 
-Rows that are not met yet, and parts not built yet, are listed in
-`signoff/pending`, which CI prints.
+### Crossed corners
+
+Each block's shortest bench was run once at four crossings that the
+specification's ranges allow, with `make crossed` (schematic, this revision).
+These corners are not part of CI.
+
+| Crossing | Process, supply, temperature, passives | What missed |
+|---|---|---|
+| ss_fastrc_cold | ss, 1.08 V, -20 C, fast rsil and MIM | OTA tail headroom 33 mV against 50 mV; OTA swing 247 mV against 250 mV |
+| ff_slowrc_hot | ff, 1.32 V, 85 C, slow rsil and MIM | bias V-to-I loop out of regulation, V(x) = 330 mV against VREF = 300 mV |
+| ff_hot_low | ff, 1.08 V, 85 C, fast rsil and MIM | OTA swing 243 mV; the threshold bench stopped with 'timestep too small' |
+| ss_cold_high | ss, 1.32 V, -20 C, slow rsil and MIM | bias V-to-I loop out of regulation, V(x) = 316 mV |
+
+Everything else held at every crossing: amplifier and common-mode margins of
+57 deg or more, switch on-resistance at most 1.97 kohm, no latch errors, CKA
+to CKB skew at most 0.53 ps, header drop at most 14.8 mV, bias start within
+0.40 %, comparator thresholds within 3.5 % of their tap differences. The bias
+loop's phase margin at the two crossings where it is out of regulation means
+nothing, because its loop gain there is below 1 at DC. At 1.32 V the bias
+block's start-up device stays partly on and pulls the loop off VREF. These
+misses are listed in `signoff/pending` and are not mended yet.
 
 ## Set-up and use
 
@@ -77,7 +107,11 @@ signed off. `SIGNOFF OPEN` means that everything that failed is on the pending l
 | `make run` | Builds the netlists and the co-simulated pointer, then runs the whole modulator at the typical corner and prints its figures. |
 | `make test` | What CI runs: the unit tests, `signoff run` on every configuration in `signoff/`, each bench's time, and the pending list. |
 
-`make netlists` turns every xschem leaf into `build/netlist/CELL.spice`.
+`make netlists` turns every xschem leaf into `build/netlist/CELL.spice`, and
+`make layout` runs each Magic script in `layout/` into `build/gds/CELL.gds`.
+`make swing` records the integrators' swing with a -3 dBFS sine at ff_cold, and
+`make crossed` runs each block's shortest bench at the crossed corners; both
+are too long for CI and their results are recorded here and in the datasheet.
 `signoff sim signoff/tourdwa.toml BENCH --corner tt` runs one bench at one corner
 while you design.
 
@@ -87,18 +121,20 @@ while you design.
 |---|---|
 | `xschem/` | Leaf cells: `ota`, `bias`, `dac_unit`, `strongarm`, `sr_latch`, `ref_switch`, `ladder`, `clock_gen` |
 | `spice/` | Levels above the leaves: `loop_filter`, `channel`, `quantizer`, `tourdwa` |
+| `layout/` | Magic Tcl scripts of the drawn channel and ladder, their procedures, the GDS post-processing and the picture scripts |
 | `rtl/` | Pointer logic in SystemVerilog and its co-simulation wrapper |
 | `benches/` | ngspice testbenches and the DC code measurement |
-| `signoff/` | `tourdwa.toml` (the specification's rows, with the locked limits), `blocks.toml` (block checks of this design), `pending` |
+| `signoff/` | `tourdwa.toml` (the specification's rows, with the locked limits), `blocks.toml` (block checks of this design), `channel.toml` and `ladder.toml` (the drawn blocks), `pending` |
+| `records/` | Configuration of the runs too long for CI (`make swing`, `make crossed`) |
 | `tests/` | Pointer testbench, tests of the measurement scripts, the CI driver |
-| `doc/` | Design review, design failures, datasheet |
+| `doc/` | Design review, design failures, datasheet, pictures of the drawn blocks |
 
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| VINP, VINN | input | differential input, 0.40 V common mode, full scale 0.60 V peak differential |
+| VINP, VINN | input | differential input, 0.40 V common mode, full scale 0.60 V peak differential at the pins |
 | VREF | input | 0.30 V reference from the bench, through 1 kohm with 100 nF |
 | CLK | input | 200 MHz clock |
 | PD | input | power-down, active high |
