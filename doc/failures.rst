@@ -257,3 +257,11 @@ Reference bench blind to late decisions
    decision, the extracted channel's select latches missed the pointer and the
    error rose to about 3 LSB. The bench now withholds its figure when any
    decision is slower than the one that timed the pointers.
+
+Cascoded DAC mirrors that would not start
+   Self-cascode stacks on every DAC source and sink and on the bias mirrors
+   brought the DAC full scale within -0.60 to +0.70 % of its design value over
+   the corners, but the large top devices loaded the bias lines, and the bias
+   currents were 6 to 55 % off 0.5 us after PD release. pbias also sits below
+   nbias at ss_cold, so no cascode can hold the pbias mirror's drain at its
+   diode's level. The stacks were not kept; pbias must be generated another way.

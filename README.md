@@ -76,8 +76,12 @@ are listed in `signoff/pending`, which CI prints.
 ### Crossed corners
 
 Each block's shortest bench was run once at four crossings that the
-specification's ranges allow, with `make crossed` (schematic, this revision).
-These corners are not part of CI.
+specification's ranges allow, with `make crossed` on the schematic. That run
+was made before the drawn ladder and channel were wired into
+`records/records.toml`, so its threshold and switch benches used the schematic
+ladder and channel; the bias, amplifier, DAC, latch and clock schematics are
+those of this revision. These corners are not part of CI, and a rerun now
+simulates the extracted ladder and channel.
 
 | Crossing | Process, supply, temperature, passives | What missed |
 |---|---|---|
