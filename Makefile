@@ -75,12 +75,13 @@ swing: all
 	signoff sim records/records.toml swing --corner ff_cold
 
 # each block's shortest bench at the crossed corners, recorded in the README
+# A run that prints no figures fails the target once all runs are done.
 CROSSED_BENCHES := ota_op stability loop_coeff bias_start dac_match switch_ron threshold sr_latch clock_skew
 CROSSED_CORNERS := ss_fastrc_cold ff_slowrc_hot ff_hot_low ss_cold_high
 crossed: all
 	@mkdir -p $(BUILD)/crossed
 	for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do echo $$bench $$corner; done; done | \
-	  xargs -P 4 -n 2 sh -c 'signoff sim records/records.toml $$0 --corner $$1 --out $(BUILD)/crossed/$$0.$$1 >$(BUILD)/crossed/$$0.$$1.log 2>&1; grep -h "^$$0 " $(BUILD)/crossed/$$0.$$1.log || echo "$$0 $$1: no figures"'
+	  xargs -P 4 -n 2 sh -c 'signoff sim records/records.toml $$0 --corner $$1 --out $(BUILD)/crossed/$$0.$$1 >$(BUILD)/crossed/$$0.$$1.log 2>&1; grep -h "^$$0 " $(BUILD)/crossed/$$0.$$1.log || { echo "$$0 $$1: no figures"; exit 1; }'
 
 # what CI runs
 test: all

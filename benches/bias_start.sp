@@ -46,7 +46,7 @@ cw6 vcm1 0 20f
 
 .control
 set num_threads=1
-save vm1#branch vm2#branch vml#branch vp0#branch vn0#branch vbias_dd#branch vcm1
+save vm1#branch vm2#branch vml#branch vp0#branch vn0#branch vbias_dd#branch vcm1 vref xbias.x
 tran 5n 9u 0 5n
 
 * Read each output 0.5 us after release and after the ramp, and at the end of each settle
@@ -69,6 +69,13 @@ foreach sig vm1#branch vm2#branch vml#branch vp0#branch vn0#branch v(vcm1)
   unlet early1 final1 early2 final2
 end
 let pd_idd_ua = 1e6*abs(pd_i)
-print error_pct pd_idd_ua
+
+* Read how far R_ref sits from VREF once settled, after release and after the ramp
+meas tran vx1 avg v(xbias.x) from=3.8u to=3.95u
+meas tran vr1 avg v(vref) from=3.8u to=3.95u
+meas tran vx2 avg v(xbias.x) from=8.8u to=8.95u
+meas tran vr2 avg v(vref) from=8.8u to=8.95u
+let regulation_mv = 1e3*max(abs(vx1 - vr1), abs(vx2 - vr2))
+print error_pct pd_idd_ua regulation_mv
 .endc
 .end

@@ -53,7 +53,7 @@ xl3 a3p a3n b3p b3n d3 db3 vsw 0 sr_latch
 + xb.xswitch.g0 xb.xswitch.g1 xb.xswitch.g2 xb.xswitch.g3
 .control
 set num_threads=1
-tran 20p 160n
+tran 20p 160n 0 0.2n
 
 * count the rows of each channel that are on
 let half = v(vdd)/2

@@ -1,4 +1,4 @@
-comparator thresholds of the drawn channel
+comparator thresholds and decision time of the drawn channel
 
 * supplies
 vdd vdd 0 {vdd}
@@ -30,12 +30,15 @@ r15 tap3 n14 100
 r16 iin tap3 100
 ecm cm 0 vcmr 0 1
 
-* Step V2 by 1 mV a clock through 40 mV around each static threshold, moving
-* in the middle of reset. Step n is sampled by the edge at 3 ns + 5 ns * n.
+* Four sweeps of 33 clocks, one comparator each: the inner thresholds T1 and
+* T2 at pointer 0 (comparators 1 and 2), then at pointer 2 (comparators 3 and
+* 0). The first clock of a sweep lets the lines settle, then V2 steps by
+* 0.5 mV a clock through 16 mV around the threshold, moving in the middle of
+* reset. Clock c is sampled by the edge at 3 ns + 5 ns * c.
 .func count(t) {max(floor((t - 1.75n)/5n), 0)}
-.func window(t) {floor(count(t)/40)}
-bstep vd 0 v = (window(time) < 0.5 ? -0.12 : window(time) < 1.5 ? -0.04 : window(time) < 2.5 ? 0.04 : 0.12)
-+ - 19.5m + 1m*(count(time) - 40*window(time))
+.func sweep(t) {floor(count(t)/33)}
+.func step(t) {max(count(t) - 33*sweep(t) - 1, 0)}
+bstep vd 0 v = (sweep(time) - 2*floor(sweep(time)/2) < 0.5 ? -40m : 40m) - 7.75m + 0.5m*step(time)
 ev2p v2ps cm vd 0 0.5
 ev2n v2ns cm vd 0 -0.5
 rv2p v2ps v2p 1k
@@ -45,16 +48,24 @@ rv2n v2ns v2n 1k
 cv2p v2p 0 500f
 cv2n v2n 0 500f
 
-* clock and pointer 0, latch transparent
+* clock, latch transparent, pointer 0 and then 2 from the middle of the reset
+* before the third sweep
 vclk clk0 0 pulse(0 {vdd} 2.975n 50p 50p 2.45n 5n)
 rclk clk0 clk 100
 vle le0 0 {vdd}
 rle le0 le 100
-vhigh high0 0 {vdd}
-rhigh high0 high 2k
-rlow low 0 2k
+vsel0 s0 0 pwl(0 {vdd} 331.725n {vdd} 331.775n 0)
+vsel2 s2 0 pwl(0 0 331.725n 0 331.775n {vdd})
+rsel0 s0 sel0 2k
+rsel1 sel1 0 2k
+rsel2 s2 sel2 2k
+rsel3 sel3 0 2k
 
-xch v2p v2n tap0 tap1 tap2 tap3 high low low low clk le pd outp0 outn0 outp1 outn1 outp2 outn2 outp3 outn3 vsw 0 channel
+* A near-balanced decision stopped this deck with 'timestep too small' at
+* reltol 1e-3, with the quiet PD node named. It runs through at 5e-4.
+.options reltol=5e-4
+
+xch v2p v2n tap0 tap1 tap2 tap3 sel0 sel1 sel2 sel3 clk le pd outp0 outn0 outp1 outn1 outp2 outn2 outp3 outn3 vsw 0 channel
 
 * Estimated loads of the routing outside the channel, 20 fF on each tap.
 * The extracted channel carries its own reference lines.
@@ -73,47 +84,105 @@ cloadn2 outn2 0 8f
 cloadp3 outp3 0 8f
 cloadn3 outn3 0 8f
 
-.save vsw vd tap0 tap1 tap2 tap3 outp0 outp1 outp2 outp3
+.save vsw clk tap1 tap2 outp0 outn0 outp1 outn1 outp2 outn2 outp3 outn3
 .control
 set num_threads=1
-tran 5n 805n
+tran 5n 665n
 
 * sample each decision 2 ns after its edge
-linearize vsw vd tap0 tap1 tap2 tap3 outp0 outp1 outp2 outp3
+linearize vsw tap1 tap2 outp0 outp1 outp2 outp3
 
 * take the static thresholds from the operating point
 let vh = v(vsw)[0]/2
-let th0 = v(tap0)[0] - v(tap3)[0]
-let th1 = v(tap1)[0] - v(tap2)[0]
-let th2 = -th1
-let th3 = -th0
+let inner = v(tap1)[0] - v(tap2)[0]
+set vh = $&vh
 
-* count the low decisions in each comparator's own 40 steps
+* Count the low decisions in each sweep's 32 steps. Sweep s reads comparator
+* s + 1 mod 4, around T1 for even s and T2 for odd s.
 let threshold_error_pct = 0
 let offset_mv = 0
 let inrange = 1
-foreach k 0 1 2 3
-  let start = (200*$k + 2.5)*1e-9
-  let inside = (time gt start) and (time lt start + 200e-9)
+let timed = 1
+let lows = vector(4)
+foreach s 0 1 2 3
+  let k = $s + 1 - 4*floor(($s + 1)/4)
+  set k = $&k
+  let sign = 1 - 2*($s - 2*floor($s/2))
+  let th = sign*inner
+  let start = 5e-9*(33*$s + 1) + 2.5e-9
+  let inside = (time gt start) and (time lt start + 160e-9)
   let low = mean(inside*(v(outp$k) lt vh))*length(time)
-  let trip = th$k - 20e-3 + 1e-3*low
-  let error = abs(trip - th$k)
+  let trip = -sign*40e-3 - 8e-3 + 0.5e-3*low
+  let error = abs(trip - th)
   let offset_mv = (offset_mv + error*1e3 + abs(offset_mv - error*1e3))/2
-  let pct = 100*error/abs(th$k)
+  let pct = 100*error/abs(th)
   let threshold_error_pct = (threshold_error_pct + pct + abs(threshold_error_pct - pct))/2
-  if (low lt 0.5) or (low gt 39.5)
+  if (low lt 0.5) or (low gt 31.5)
     let inrange = 0
   end
-  let trip$k = trip
+  if (low lt 10.5) or (low gt 21.5)
+    let timed = 0
+  end
+  let trip_mv = trip*1e3
+  let th_mv = th*1e3
+  echo "sweep $s comparator $k threshold $&th_mv mV trip $&trip_mv mV"
+  let lows[$s] = low
+end
+set lows = ( $&lows )
+set threshold_error_pct = $&threshold_error_pct
+set offset_mv = $&offset_mv
+set inrange = $&inrange
+set timed = $&timed
+
+* The select lines must reach the other channel's latch before its enable
+* falls. With the enable about 2.9 ns after the sampling edge at ss_hot, the
+* logic's 1.5 ns and the latch and drivers' 0.3 ns leave 1.1 ns for the
+* decision, read from the clock pin to the latch input at half supply.
+* Time the steps 5.25 mV above and below each trip point, the nearest to
+* 5 mV, on the raw run. The wrong output never crosses in time.
+setplot tran1
+let decision_ns = 0
+if $timed eq 0
+  echo "a trip point lies too far out to time its decisions"
+  let decision_ns = 99
+end
+foreach s 0 1 2 3
+  if $timed eq 0
+    break
+  end
+  let k = $s + 1 - 4*floor(($s + 1)/4)
+  set k = $&k
+  let i = $s + 1
+  set i = $&i
+  foreach side 1 -1
+    let clock = 33*$s + 1 + $lows[$i] + 10.5*$side - 0.5
+    let before = 5e-9*clock + 2e-9
+    let tedge = 0
+    let tout = 0
+    meas tran tedge when v(clk)=$vh rise=1 td=$&before
+    if $side gt 0
+      meas tran tout when v(outp$k)=$vh rise=1 td=$&before
+    else
+      meas tran tout when v(outn$k)=$vh rise=1 td=$&before
+    end
+    let decision = (tout - tedge)*1e9
+    if (tout le tedge) or (tedge le before)
+      let decision = 99
+    end
+    let decision_ns = (decision_ns + decision + abs(decision_ns - decision))/2
+  end
 end
 
-* An out-of-range trip leaves the figures unprinted, so the row fails.
-if inrange eq 1
-  print threshold_error_pct offset_mv
+* An out-of-range trip leaves its figures unprinted, so the rows fail.
+if $inrange eq 1
+  echo "threshold_error_pct = $threshold_error_pct"
+  echo "offset_mv = $offset_mv"
 else
-  echo "a trip point lies outside its 40 mV search range"
+  echo "a trip point lies outside its 16 mV sweep"
 end
-print trip0 trip1 trip2 trip3 th0 th1
+if $timed eq 1
+  echo "decision_ns = $&decision_ns"
+end
 .endc
 
 .end

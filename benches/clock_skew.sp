@@ -75,6 +75,20 @@ meas tran tkb when v(ckb)=half rise=1 td=$&back_a
 meas tran tka when v(cka)=half rise=1 td=$&back_b
 let le_delay_ns = 1e9*min(tla - tkb, tlb - tka)
 
+* Time each latch enable fall against the other channel clock fall
+meas tran tlaf when v(lea)=half fall=3
+meas tran tlbf when v(leb)=half fall=3
+let back_a = tlaf - 2.4n
+let back_b = tlbf - 2.4n
+meas tran tkbf when v(ckb)=half fall=1 td=$&back_a
+meas tran tkaf when v(cka)=half fall=1 td=$&back_b
+let le_close_ns = 1e9*max(tlaf - tkbf, tlbf - tkaf)
+
+* Measure how long each enable stays low before its own channel samples
+meas tran tao when v(cka)=half rise=1 td=$&tlaf
+meas tran tbo when v(ckb)=half rise=1 td=$&tlbf
+let le_own_edge_ns = 1e9*min(tao - tlaf, tbo - tlbf)
+
 * Measure the header drop over the last four clocks
 meas tran vswmin min v(vsw) from=23n to=43n
 meas tran vswavg avg v(vsw) from=23n to=43n
@@ -82,6 +96,6 @@ meas tran iavg avg i(vdd) from=23n to=43n
 let vsw_drop_mv = 1e3*(v(vdd)[0] - vswmin)
 let vsw_avg_drop_mv = 1e3*(v(vdd)[0] - vswavg)
 let idd_ma = -1e3*iavg
-print skew_ps cka_delay_ps le_delay_ns vsw_drop_mv vsw_avg_drop_mv idd_ma
+print skew_ps cka_delay_ps le_delay_ns le_close_ns le_own_edge_ns vsw_drop_mv vsw_avg_drop_mv idd_ma
 .endc
 .end

@@ -36,7 +36,7 @@ vn3 outn3 0 0.4
 .control
 set num_threads=1
 save d vp0#branch vn0#branch vp1#branch vn1#branch vp2#branch vn2#branch vp3#branch vn3#branch xu0.src xu0.snk vdd
-tran 0.1n 200n
+tran 0.1n 200n 0 1n
 
 * Average each output with d high, then with d low
 meas tran p0h avg i(vp0) from=60n to=100n

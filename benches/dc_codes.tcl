@@ -4,7 +4,7 @@
 package require Tcl 8.6
 
 namespace eval dc_codes {
-    variable settle 32
+    variable settle 16
     variable measured 64
     variable before 0.3e-9
 }

@@ -18,9 +18,10 @@ cref vref 0 100n
 * inputs, -0.5, 0 and +0.5 of full scale
 * The first input is there from the start, because the DAC bias takes over
 * 100 ns to settle after power-down release and a step before that overloads
-* the loop.
-vinp inp_source 0 pwl(0 0.25 740n 0.25 741n 0.40 1220n 0.40 1221n 0.55)
-vinn inn_source 0 pwl(0 0.55 740n 0.55 741n 0.40 1220n 0.40 1221n 0.25)
+* the loop. At ss_hot the first codes come about 360 ns after the release,
+* so the first window opens at 420 ns.
+vinp inp_source 0 pwl(0 0.25 740n 0.25 741n 0.40 1140n 0.40 1141n 0.55)
+vinn inn_source 0 pwl(0 0.55 740n 0.55 741n 0.40 1140n 0.40 1141n 0.25)
 rinp inp_source inp 100
 rinn inn_source inn 100
 
@@ -36,11 +37,11 @@ vdwa dwa_en 0 {vdd}
 .control
 set num_threads=1
 save v(clk) v(vdd) v(inp) v(inn) v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) i(vdd)
-tran 0.1n 1702n
+tran 0.1n 1542n
 
 * supply power over the measured part
 let supply_power = -v(vdd) * i(vdd)
-meas tran average_power avg supply_power from=260n to=1700n
+meas tran average_power avg supply_power from=420n to=1540n
 let power_mw = average_power * 1e3
 print power_mw
 

@@ -1,20 +1,17 @@
 reference settling with both channels switching
 
+.include $ROOT/spice/loop_filter.spice
 .include $ROOT/spice/channel.spice
 .include $ROOT/spice/quantizer.spice
 
-* The select lines move 1.5 ns of logic after the slowest decision, and no
-* earlier than 2 ns after the sampling edge. An operating point gives the
-* quantizer step of this corner, which sets V2, and a first run measures tgen,
-* from CLK to the sampling edge, and tdecide, from the sampling edge to the
-* slowest decision. Every later time counts from tstart, a multiple of the
-* clock period after the clock generator's switched supply has come up.
+* The select lines move 1.5 ns of logic after the slowest decision of the
+* edge before, as SEL_NEXT follows the code. An operating point gives the
+* quantizer step of this corner, which sets V2. Every later time counts from
+* tstart, a multiple of the clock period after the clock generator's switched
+* supply has come up.
 .param trelease=1n
 .param tstart=10n
-.param tgen=0.35n
-.param tdecide=0.5n
-.param tsel={tgen + tdecide + 1.5n}
-.param v2_target=45m
+.param v1_diff=45m
 .csparam tstart={tstart}
 
 * supplies and reference through 1 kohm and 100 nF
@@ -39,34 +36,34 @@ cwib1 ib1 0 20f
 cwib2 ib2 0 20f
 cwilad ilad 0 20f
 
-* V2 from OTA2 with the loop filter's R2 and C2, as a stage of gain 1 that
-* holds V2 at 0.45 of a step, 5 % of a step short of the upper inner
-* threshold. The source stands for OTA1's output, its common mode set so that
-* OTA2's inputs sit near 0.40 V.
+* V2 from OTA2 in the loop filter's own network, as a stage that holds V2 at
+* 0.45 of a step, 5 % of a step short of the upper inner threshold. The
+* sources stand for OTA1's output and virtual ground, the output's common mode
+* set so that OTA2's inputs sit near 0.40 V. The network's code lines are
+* grounded, because V2 is held still.
 xota2 g2p g2n v2p v2n vcmr ib2 pd_bias vdd 0 ota
-vv1p v1p_source 0 {0.50 + v2_target/2}
-vv1n v1n_source 0 {0.50 - v2_target/2}
+vv1p v1p_source 0 {0.50 + v1_diff/2}
+vv1n v1n_source 0 {0.50 - v1_diff/2}
 rv1p v1p_source v1p 200
 rv1n v1n_source v1n 200
-xr2p v1p g2p 0 rsil w=1u l=1680.5u m=1 b=0
-xr2n v1n g2n 0 rsil w=1u l=1680.5u m=1 b=0
-xrfp v2n g2p 0 rsil w=1u l=1680.5u m=1 b=0
-xrfn v2p g2n 0 rsil w=1u l=1680.5u m=1 b=0
-xc2p g2p v2n cap_cmim w=22.03u l=22.03u m=1
-xc2n g2n v2p cap_cmim w=22.03u l=22.03u m=1
-xcffp g2p v1p cap_cmim w=21.72u l=21.72u m=1
-xcffn g2n v1n cap_cmim w=21.72u l=21.72u m=1
+vvg vg 0 0.40
+xnetwork vg vg vg vg v1p v1n g2p g2n v2p v2n 0 0 0 0 0 0 0 0 0 filter_network
+
+* DC feedback of about 10 kohm around OTA2, near R2, so that OTA2's feedback
+* factor stays close to the loop's. V1 is set from the ratio that the
+* operating point gives, and then from V2 in a first run, so the feedback
+* need not match R2.
+xrfp v2n g2p 0 rsil w=1u l=1455u m=1 b=0
+xrfn v2p g2n 0 rsil w=1u l=1455u m=1 b=0
 
 * With its outputs at VDD the stage also holds its inputs above the input
 * pair's range, a second stable state that the operating point can find. The
-* operating point is therefore taken with V2 and OTA2's inputs held near the
-* intended state, which the stage leaves within a few ns of the start.
+* transient's operating point is therefore taken with V2 and OTA2's inputs
+* held near the intended state, which the stage leaves within a few ns of the
+* start.
 .ic v(v2p)=0.32 v(v2n)=0.28 v(g2p)=0.40 v(g2n)=0.40
 
-* R_res to OTA1's virtual ground and V2 wiring to both channels
-vvg vg 0 0.40
-xresp vg v2n 0 rppd w=1u l=486u m=1 b=0
-xresn vg v2p 0 rppd w=1u l=486u m=1 b=0
+* V2 wiring to both channels
 cwv2p v2p 0 30f
 cwv2n v2n 0 30f
 
@@ -83,16 +80,70 @@ cwlea lea 0 10f
 cwleb leb 0 10f
 cwlogic clk_logic 0 25f
 
-* SEL_NEXT from the standard cells' 2 kohm, each change tsel after the CLK edge
-* that precedes it. Both channels load pointer 0 from reset first, then the
-* channel on the edge at tstart + 22 ns steps 1, 2, 3 and 0 taps, the other
-* 2, 3 and 1.
-vsel0 s0 0 pwl(0 {vdd} {tstart + 17n + tsel - 25p} {vdd} {tstart + 17n + tsel + 25p} 0)
-vsel1 s1 0 pwl(0 0 {tstart + 17n + tsel - 25p} 0 {tstart + 17n + tsel + 25p} {vdd} {tstart + 22n + tsel - 25p} {vdd} {tstart + 22n + tsel + 25p} 0
-+ {tstart + 32n + tsel - 25p} 0 {tstart + 32n + tsel + 25p} {vdd} {tstart + 37n + tsel - 25p} {vdd} {tstart + 37n + tsel + 25p} 0)
-vsel2 s2 0 pwl(0 0 {tstart + 22n + tsel - 25p} 0 {tstart + 22n + tsel + 25p} {vdd} {tstart + 27n + tsel - 25p} {vdd} {tstart + 27n + tsel + 25p} 0
-+ {tstart + 37n + tsel - 25p} 0 {tstart + 37n + tsel + 25p} {vdd})
-vsel3 s3 0 pwl(0 0 {tstart + 27n + tsel - 25p} 0 {tstart + 27n + tsel + 25p} {vdd} {tstart + 32n + tsel - 25p} {vdd} {tstart + 32n + tsel + 25p} 0)
+* Pointer sequence for the channel that samples next, set at each CLK edge.
+* Both channels load pointer 0 from reset first, then the channel on the edge
+* at tstart + 22 ns steps 1, 2, 3 and 0 taps, the other 2, 3 and 1.
+vnext0 n0 0 pwl(0 {vdd} {tstart + 17n - 25p} {vdd} {tstart + 17n + 25p} 0)
+vnext1 n1 0 pwl(0 0 {tstart + 17n - 25p} 0 {tstart + 17n + 25p} {vdd} {tstart + 22n - 25p} {vdd} {tstart + 22n + 25p} 0
++ {tstart + 32n - 25p} 0 {tstart + 32n + 25p} {vdd} {tstart + 37n - 25p} {vdd} {tstart + 37n + 25p} 0)
+vnext2 n2 0 pwl(0 0 {tstart + 22n - 25p} 0 {tstart + 22n + 25p} {vdd} {tstart + 27n - 25p} {vdd} {tstart + 27n + 25p} 0
++ {tstart + 37n - 25p} 0 {tstart + 37n + 25p} {vdd})
+vnext3 n3 0 pwl(0 0 {tstart + 27n - 25p} 0 {tstart + 27n + 25p} {vdd} {tstart + 32n - 25p} {vdd} {tstart + 32n + 25p} 0)
+
+* A unit has decided when its comparator has decided and the NOR latch's
+* output holds that decision, so the latch's delay counts where the code line
+* moves. A channel's decision is complete when all four units have decided.
+adecision [xq.a0p xq.a0n xq.a1p xq.a1n xq.a2p xq.a2n xq.a3p xq.a3n
++ xq.b0p xq.b0n xq.b1p xq.b1n xq.b2p xq.b2n xq.b3p xq.b3n n0 n1 n2 n3]
++ [ka0p ka0n ka1p ka1n ka2p ka2n ka3p ka3n kb0p kb0n kb1p kb1n kb2p kb2n kb3p kb3n
++ next0 next1 next2 next3] reader
+alines [d0 db0 d1 db1 d2 db2 d3 db3] [kd0 kdb0 kd1 kdb1 kd2 kdb2 kd3 kdb3] reader
+aa0p [ka0p kd0] sa0p every
+aa0n [ka0n kdb0] sa0n every
+aa1p [ka1p kd1] sa1p every
+aa1n [ka1n kdb1] sa1n every
+aa2p [ka2p kd2] sa2p every
+aa2n [ka2n kdb2] sa2n every
+aa3p [ka3p kd3] sa3p every
+aa3n [ka3n kdb3] sa3n every
+ab0p [kb0p kd0] sb0p every
+ab0n [kb0n kdb0] sb0n every
+ab1p [kb1p kd1] sb1p every
+ab1n [kb1n kdb1] sb1n every
+ab2p [kb2p kd2] sb2p every
+ab2n [kb2n kdb2] sb2n every
+ab3p [kb3p kd3] sb3p every
+ab3n [kb3n kdb3] sb3n every
+aa0 [sa0p sa0n] deca0 either
+aa1 [sa1p sa1n] deca1 either
+aa2 [sa2p sa2n] deca2 either
+aa3 [sa3p sa3n] deca3 either
+ab0 [sb0p sb0n] decb0 either
+ab1 [sb1p sb1n] decb1 either
+ab2 [sb2p sb2n] decb2 either
+ab3 [sb3p sb3n] decb3 either
+adonea [deca0 deca1 deca2 deca3] donea every
+adoneb [decb0 decb1 decb2 decb3] doneb every
+adone [donea doneb] done either
+
+* SEL_NEXT takes the next pointer when the decision is complete and drives
+* the select lines 1.5 ns later through the standard cells' 2 kohm
+alatch0 next0 done NULL NULL take0 NULL pointer_one
+alatch1 next1 done NULL NULL take1 NULL pointer_zero
+alatch2 next2 done NULL NULL take2 NULL pointer_zero
+alatch3 next3 done NULL NULL take3 NULL pointer_zero
+alogic0 take0 late0 logic
+alogic1 take1 late1 logic
+alogic2 take2 late2 logic
+alogic3 take3 late3 logic
+adrive [late0 late1 late2 late3] [s0 s1 s2 s3] drive
+.model reader adc_bridge(in_low={vdd/2 - 10m} in_high={vdd/2 + 10m} rise_delay=1p fall_delay=1p)
+.model either d_or(rise_delay=1p fall_delay=1p)
+.model every d_and(rise_delay=1p fall_delay=1p)
+.model pointer_one d_dff(clk_delay=1p rise_delay=1p fall_delay=1p ic=1)
+.model pointer_zero d_dff(clk_delay=1p rise_delay=1p fall_delay=1p ic=0)
+.model logic d_buffer(rise_delay=1.5n fall_delay=1.5n)
+.model drive dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 rsel0 s0 sel0 2k
 rsel1 s1 sel1 2k
 rsel2 s2 sel2 2k
@@ -126,10 +177,11 @@ cdb2 db2 0 100f
 cd3 d3 0 100f
 cdb3 db3 0 100f
 
-.save vdd clk cka ckb sel0 sel1 sel2 sel3 peven podd v2p v2n
+.save vdd clk cka ckb sel0 sel1 sel2 sel3 peven podd v1p v1n g2p g2n v2p v2n
 .save v(xq.tap0) v(xq.tap1) v(xq.tap2) v(xq.tap3)
 .save v(xq.a0p) v(xq.a0n) v(xq.a1p) v(xq.a1n) v(xq.a2p) v(xq.a2n) v(xq.a3p) v(xq.a3n)
 .save v(xq.b0p) v(xq.b0n) v(xq.b1p) v(xq.b1n) v(xq.b2p) v(xq.b2n) v(xq.b3p) v(xq.b3n)
+.save d0 db0 d1 db1 d2 db2 d3 db3
 .save v(xq.xa.refp0) v(xq.xa.refn0) v(xq.xa.refp1) v(xq.xa.refn1)
 .save v(xq.xa.refp2) v(xq.xa.refn2) v(xq.xa.refp3) v(xq.xa.refn3)
 .save v(xq.xb.refp0) v(xq.xb.refn0) v(xq.xb.refp1) v(xq.xb.refn1)
@@ -138,73 +190,84 @@ cdb3 db3 0 100f
 .control
 set num_threads=1
 
-* set V2 from the quantizer step of this corner
+* Set V1 so that V2 sits at 0.45 of the quantizer step of this corner. The
+* stage's gain is the feedback resistor over R2, read from the currents that
+* meet at OTA2's inputs, which holds in either state of the operating point.
 op
 let step = (v(xq.tap3) - v(xq.tap0))*2/3
 let v2_wanted = 0.45*step
-alterparam v2_target = $&v2_wanted
-reset
-
-* measure the clock generator delay and the decisions on the edge at tstart + 7 ns
-let run_end = tstart + 10e-9
-tran 10p $&run_end
-let edge_from = tstart + 6e-9
-let vh = v(vdd)[0]/2
-let either = v(cka) + v(ckb)
-meas tran clock_edge when v(clk)=vh rise=1 from=$&edge_from
-meas tran gen_edge when either=vh rise=1 from=$&edge_from
-let generator_delay = gen_edge - clock_edge
-if (generator_delay lt 0) or (generator_delay gt 2e-9)
-  echo "error: no sampling edge within 2 ns of the CLK edge at tstart + 7 ns"
+let gain_p = (v(g2p) - v(v2n))/(v(v1p) - v(g2p))
+let gain_n = (v(g2n) - v(v2p))/(v(v1n) - v(g2n))
+let stage_gain = (gain_p + gain_n)/2
+let gain_found = (stage_gain gt 0.5) and (stage_gain lt 2)
+if gain_found
+  let v1_wanted = v2_wanted/stage_gain
+else
+  echo "error: the feedback resistor over R2 reads $&stage_gain at the operating point"
   quit 1
 end
-let inside = (time gt gen_edge - 0.1e-9) and (time lt gen_edge + 2.4e-9)
-let o0 = (v(xq.a0p) gt vh) or (v(xq.a0n) gt vh) or (v(xq.b0p) gt vh) or (v(xq.b0n) gt vh)
-let o1 = (v(xq.a1p) gt vh) or (v(xq.a1n) gt vh) or (v(xq.b1p) gt vh) or (v(xq.b1n) gt vh)
-let o2 = (v(xq.a2p) gt vh) or (v(xq.a2n) gt vh) or (v(xq.b2p) gt vh) or (v(xq.b2n) gt vh)
-let o3 = (v(xq.a3p) gt vh) or (v(xq.a3n) gt vh) or (v(xq.b3p) gt vh) or (v(xq.b3n) gt vh)
-let slowest = gen_edge + 0.5e-9
-foreach c 0 1 2 3
-  let decided = vecmin(time + 1 - o$c*inside)
-  let slowest = (slowest + decided + abs(slowest - decided))/2
-end
-let decision_delay = slowest - gen_edge
-if decision_delay gt 2e-9
-  echo "error: a comparator did not decide within 2 ns of the edge at tstart + 7 ns"
-  quit 1
-end
-set decision_delay = $&decision_delay
-alterparam tgen = $&generator_delay
-alterparam tdecide = $&decision_delay
+set v2_wanted = $&v2_wanted
+set v1_wanted = $&v1_wanted
+alterparam v1_diff = $v1_wanted
 reset
 
-* run the switched edges
-let run_end = tstart + 53.5e-9
+* Scale V1 for the gain that OTA2 loses to its finite loop gain, from V2 in a
+* first run of coarse steps. V2 drifts by a few tenths of a mV as the
+* pointers rotate, so this run covers the same edges.
+let run_end = tstart + 54.5e-9
 set run_end = "$&run_end"
+tran 20p $run_end
+let first_window = tstart + 20e-9
+let v2 = v(v2p) - v(v2n)
+meas tran v2_trial avg v2 from=$&first_window to=$run_end
+let v2_near = (v2_trial gt 0.5*$v2_wanted) and (v2_trial lt 1.5*$v2_wanted)
+let v1_scaled = $v1_wanted*$v2_wanted/v2_trial
+let v1_found = v2_near and (v1_scaled gt 0) and (v1_scaled lt 0.2)
+if v1_found
+  alterparam v1_diff = $&v1_scaled
+else
+  echo "error: V2 averaged $&v2_trial V against $v2_wanted V"
+  quit 1
+end
+reset
+
+* run the switched edges to the end of the last edge's decision window
 tran 10p $run_end
 let vh = v(vdd)[0]/2
 let either = v(cka) + v(ckb)
 let t = time - tstart
 
-* Time each decision from its sampling edge. A decision slower than the one
-* that timed the pointers shows as decision_excess_ns.
+* time each unit's decision from its sampling edge, through its NOR latch
 let clock = either gt vh
-let d0 = (v(xq.a0p) gt vh) or (v(xq.a0n) gt vh) or (v(xq.b0p) gt vh) or (v(xq.b0n) gt vh)
-let d1 = (v(xq.a1p) gt vh) or (v(xq.a1n) gt vh) or (v(xq.b1p) gt vh) or (v(xq.b1n) gt vh)
-let d2 = (v(xq.a2p) gt vh) or (v(xq.a2n) gt vh) or (v(xq.b2p) gt vh) or (v(xq.b2n) gt vh)
-let d3 = (v(xq.a3p) gt vh) or (v(xq.a3n) gt vh) or (v(xq.b3p) gt vh) or (v(xq.b3n) gt vh)
+let unit0 = (((v(xq.a0p) gt vh) or (v(xq.b0p) gt vh)) and (v(d0) gt vh)) or (((v(xq.a0n) gt vh) or (v(xq.b0n) gt vh)) and (v(db0) gt vh))
+let unit1 = (((v(xq.a1p) gt vh) or (v(xq.b1p) gt vh)) and (v(d1) gt vh)) or (((v(xq.a1n) gt vh) or (v(xq.b1n) gt vh)) and (v(db1) gt vh))
+let unit2 = (((v(xq.a2p) gt vh) or (v(xq.b2p) gt vh)) and (v(d2) gt vh)) or (((v(xq.a2n) gt vh) or (v(xq.b2n) gt vh)) and (v(db2) gt vh))
+let unit3 = (((v(xq.a3p) gt vh) or (v(xq.b3p) gt vh)) and (v(d3) gt vh)) or (((v(xq.a3n) gt vh) or (v(xq.b3n) gt vh)) and (v(db3) gt vh))
 let decision_ns = 0
-let edge = 22e-9
+let edge = 17e-9
 while edge lt 53e-9
   let inside = (t gt edge - 0.2e-9) and (t lt edge + 2.4e-9)
   let sample = vecmin(time + 1 - clock*inside)
+  let edge_ns = 0
   foreach c 0 1 2 3
-    let decided = vecmin(time + 1 - d$c*inside)
-    let decision_ns = (decision_ns + (decided - sample)*1e9 + abs(decision_ns - (decided - sample)*1e9))/2
+    let decided = (vecmin(time + 1 - unit$c*inside) - sample)*1e9
+    let edge_ns = (edge_ns + decided + abs(edge_ns - decided))/2
   end
+  let edge_at = edge*1e9
+  echo "edge at tstart + $&edge_at ns: slowest decision $&edge_ns ns"
+  if edge_at lt 18
+    let first_decision_ns = edge_ns
+  end
+  let decision_ns = (decision_ns + edge_ns + abs(decision_ns - edge_ns))/2
   let edge = edge + 5e-9
 end
-let decision_excess_ns = decision_ns - $decision_delay*1e9
+let decided_in_time = decision_ns lt 2
+if decided_in_time
+  echo "slowest decision $&decision_ns ns"
+else
+  echo "error: a comparator did not decide within 2 ns of its sampling edge"
+  quit 1
+end
 
 * Take the static thresholds and the quantizer step from the taps at time
 * zero, where power-down holds every switch off.
@@ -233,14 +296,18 @@ else
   let pb = v(podd)
 end
 
-* Check that SEL1 moved 1.5 ns after the decision on the edge at tstart + 17 ns,
-* because a slower clock generator or comparator must also delay the pointer.
+* Check that SEL1 moved 1.5 ns after the slowest decision on the edge at
+* tstart + 17 ns, allowing 0.3 ns for the bridge threshold and for the 2 kohm
+* drive into the line.
 let edge_from = tstart + 16e-9
 meas tran sampled when either=vh rise=1 from=$&edge_from
 meas tran sel_edge when v(sel1)=vh rise=1
 let select_delay_ns = (sel_edge - sampled)*1e9
-let decision_budget_ns = $decision_delay*1e9
-if abs(select_delay_ns - decision_budget_ns - 1.5) gt 0.1
+let select_after_ns = select_delay_ns - first_decision_ns - 1.5
+let select_timed = (select_after_ns gt 0) and (select_after_ns lt 0.3)
+if select_timed
+  echo "SEL1 moved $&select_after_ns ns after the decision and 1.5 ns"
+else
   echo "error: SEL1 moved $&select_delay_ns ns after the sampling edge"
   quit 1
 end
@@ -306,17 +373,11 @@ meas tran v2_average avg v2 from=$&first_window to=$run_end
 let v2_mv = v2_average*1e3
 
 let lsb_mv = lsb*1e3
-print edge_delay_ns select_delay_ns v2_mv lsb_mv decision_ns decision_excess_ns
+let v2_wanted_mv = $v2_wanted*1e3
+print edge_delay_ns select_delay_ns v2_mv v2_wanted_mv lsb_mv decision_ns
 print error_a_lsb error_b_lsb
 print error_step1_lsb error_step2_lsb error_step3_lsb
-
-* A decision slower than the one that timed the pointers would move its select
-* lines later than this run did, so the figure stands only without excess.
-if decision_excess_ns gt 0
-  echo "error: a decision came $&decision_excess_ns ns after the one that timed the pointers"
-else
-  print error_lsb
-end
+print error_lsb
 .endc
 
 .end

@@ -3,6 +3,15 @@ SR latch behind one comparator of each channel
 vdd vdd 0 {vdd}
 vpd pd 0 0
 
+* reference through 1 kohm and 100 nF, bias block and ladder as at the top level
+vref_source vref_source 0 0.3
+rref vref_source vref 1k
+cref vref 0 100n
+xbias vref pd ib1 ib2 ilad pbias nbias vcm1 vdd 0 bias
+xladder ilad tap0 tap1 tap2 tap3 tap 0 ladder
+xload1 ib1 ib1 vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1
+xload2 ib2 ib2 vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1
+
 * Clock at 200 MHz through 50 ohm, channel clocks from the clock generator
 vclk clk_src 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
 rclk clk_src clk 50
@@ -13,10 +22,8 @@ vinp inp_src 0 pwl(0n 0.31 4n 0.31 4.05n 0.29 9n 0.29 9.05n 0.31 14n 0.31 14.05n
 vinn inn_src 0 pwl(0n 0.29 4n 0.29 4.05n 0.31 9n 0.31 9.05n 0.29 14n 0.29 14.05n 0.31 19n 0.31 19.05n 0.31 24n 0.31 24.05n 0.29 29n 0.29 29.05n 0.31 34n 0.31 34.05n 0.29 39n 0.29 39.05n 0.29 44n 0.29 44.05n 0.29 49n 0.29 49.05n 0.31 54n 0.31 54.05n 0.31)
 rinp inp_src inp 1k
 rinn inn_src inn 1k
-vtap tap_src 0 0.3
-rtap tap_src tap 2k
 
-* Comparator i of channel A and of channel B, zero threshold
+* Comparator i of channel A and of channel B, zero threshold at the ladder centre
 xcompa inp inn tap tap cka a_p a_n vsw 0 strongarm
 xcompb inp inn tap tap ckb b_p b_n vsw 0 strongarm
 
@@ -29,15 +36,11 @@ vdacp dacp 0 0.4
 vdacn dacn 0 0.4
 cd d 0 35f
 cdb db 0 30f
-rpb pbias_src pbias 10k
-rnb nbias_src nbias 10k
-vpb pbias_src 0 {vdd-0.62}
-vnb nbias_src 0 0.52
 
 .control
 set num_threads=1
 save a_p a_n b_p b_n d db vsw cka ckb
-tran 2p 61n 0 5p
+tran 10p 61n 0 20p
 let half = 0.5*v(vsw)[0]
 let setin = max(v(a_p), v(b_p))
 let resetin = max(v(a_n), v(b_n))

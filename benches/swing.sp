@@ -32,18 +32,19 @@ vdwa dwa_en 0 {vdd}
 .control
 set num_threads=1
 save v(xdut.xfilter.v1p) v(xdut.xfilter.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.vcmr)
-tran 0.1n 1400n
+tran 0.1n 1800n
 
-* extremes of each output over two signal periods
-meas tran v1p_max max v(xdut.xfilter.v1p) from=120n to=1400n
-meas tran v1p_min min v(xdut.xfilter.v1p) from=120n to=1400n
-meas tran v1n_max max v(xdut.xfilter.v1n) from=120n to=1400n
-meas tran v1n_min min v(xdut.xfilter.v1n) from=120n to=1400n
-meas tran v2p_max max v(xdut.v2p) from=120n to=1400n
-meas tran v2p_min min v(xdut.v2p) from=120n to=1400n
-meas tran v2n_max max v(xdut.v2n) from=120n to=1400n
-meas tran v2n_min min v(xdut.v2n) from=120n to=1400n
-meas tran vcmr_avg avg v(xdut.vcmr) from=120n to=1400n
+* extremes of each output over two signal periods, once the loop has
+* settled from power-down release
+meas tran v1p_max max v(xdut.xfilter.v1p) from=520n to=1800n
+meas tran v1p_min min v(xdut.xfilter.v1p) from=520n to=1800n
+meas tran v1n_max max v(xdut.xfilter.v1n) from=520n to=1800n
+meas tran v1n_min min v(xdut.xfilter.v1n) from=520n to=1800n
+meas tran v2p_max max v(xdut.v2p) from=520n to=1800n
+meas tran v2p_min min v(xdut.v2p) from=520n to=1800n
+meas tran v2n_max max v(xdut.v2n) from=520n to=1800n
+meas tran v2n_min min v(xdut.v2n) from=520n to=1800n
+meas tran vcmr_avg avg v(xdut.vcmr) from=520n to=1800n
 
 * deviation from the common mode on each side
 let v1_low_v = min(v1p_min, v1n_min)
@@ -51,6 +52,14 @@ let v1_high_v = max(v1p_max, v1n_max)
 let v1_swing_mv = 1000*max(0.40 - v1_low_v, v1_high_v - 0.40)
 let v2_swing_mv = 1000*max(vcmr_avg - min(v2p_min, v2n_min), max(v2p_max, v2n_max) - vcmr_avg)
 print v1_low_v v1_high_v v1_swing_mv v2_swing_mv
+
+* V2 during the start, for comparison
+meas tran v2p_start_max max v(xdut.v2p) from=120n to=520n
+meas tran v2n_start_max max v(xdut.v2n) from=120n to=520n
+meas tran v2p_start_min min v(xdut.v2p) from=120n to=520n
+meas tran v2n_start_min min v(xdut.v2n) from=120n to=520n
+let v2_start_swing_mv = 1000*max(vcmr_avg - min(v2p_start_min, v2n_start_min), max(v2p_start_max, v2n_start_max) - vcmr_avg)
+print v2_start_swing_mv
 .endc
 
 .end

@@ -28,13 +28,13 @@ chold2 hold2 0 1
 rhold3 tap3 hold3 100meg
 chold3 hold3 0 1
 
-* Step V2 by 1 mV a clock through 40 mV around each static threshold, moving
+* Step V2 by 1 mV a clock through 24 mV around each static threshold, moving
 * in the middle of reset. Step n is sampled by the edge at 3 ns + 5 ns * n.
 .func count(t) {max(floor((t - 1.75n)/5n), 0)}
-.func window(t) {floor(count(t)/40)}
+.func window(t) {floor(count(t)/24)}
 bstep vd 0 v = (window(time) < 0.5 ? v(hold0) - v(hold3) : window(time) < 1.5 ? v(hold1) - v(hold2)
 + : window(time) < 2.5 ? v(hold2) - v(hold1) : v(hold3) - v(hold0))
-+ - 19.5m + 1m*(count(time) - 40*window(time))
++ - 11.5m + 1m*(count(time) - 24*window(time))
 ecm cm 0 vcmr 0 1
 ev2p v2ps cm vd 0 0.5
 ev2n v2ns cm vd 0 -0.5
@@ -53,6 +53,11 @@ rle le0 le 100
 vhigh high0 0 {vdd}
 rhigh high0 high 2k
 rlow low 0 2k
+
+* A comparator deciding within a fraction of a millivolt stopped this deck
+* with 'timestep too small' at reltol 1e-3 (ff_hot_low), with a quiet PD node
+* named. It runs through at 5e-4.
+.options reltol=5e-4
 
 xch v2p v2n tap0 tap1 tap2 tap3 high low low low clk le pd outp0 outn0 outp1 outn1 outp2 outn2 outp3 outn3 vsw 0 channel
 
@@ -75,7 +80,7 @@ cloadn3 outn3 0 8f
 .save vsw vd tap0 tap1 tap2 tap3 outp0 outp1 outp2 outp3
 .control
 set num_threads=1
-tran 5n 805n
+tran 5n 485n
 
 * sample each decision 2 ns after its edge
 linearize vsw vd tap0 tap1 tap2 tap3 outp0 outp1 outp2 outp3
@@ -87,20 +92,20 @@ let th1 = v(tap1)[0] - v(tap2)[0]
 let th2 = -th1
 let th3 = -th0
 
-* count the low decisions in each comparator's own 40 steps
+* count the low decisions in each comparator's own 24 steps
 let threshold_error_pct = 0
 let offset_mv = 0
 let inrange = 1
 foreach k 0 1 2 3
-  let start = (200*$k + 2.5)*1e-9
-  let inside = (time gt start) and (time lt start + 200e-9)
+  let start = (120*$k + 2.5)*1e-9
+  let inside = (time gt start) and (time lt start + 120e-9)
   let low = mean(inside*(v(outp$k) lt vh))*length(time)
-  let trip = th$k - 20e-3 + 1e-3*low
+  let trip = th$k - 12e-3 + 1e-3*low
   let error = abs(trip - th$k)
   let offset_mv = (offset_mv + error*1e3 + abs(offset_mv - error*1e3))/2
   let pct = 100*error/abs(th$k)
   let threshold_error_pct = (threshold_error_pct + pct + abs(threshold_error_pct - pct))/2
-  if (low lt 0.5) or (low gt 39.5)
+  if (low lt 0.5) or (low gt 23.5)
     let inrange = 0
   end
   let trip$k = trip
@@ -110,7 +115,7 @@ end
 if inrange eq 1
   print threshold_error_pct offset_mv
 else
-  echo "a trip point lies outside its 40 mV search range"
+  echo "a trip point lies outside its 24 mV search range"
 end
 print trip0 trip1 trip2 trip3 th0 th1
 .endc

@@ -198,12 +198,14 @@ findings carry on the numbering above.
        CKA came within 0.35 ns of CLK, so 15 ps more of routing would have left
        the row unprinted.
      - could block ``reference_settling`` after extraction
-     - A first run measures the clock generator's delay and the slowest
-       decision, and the select lines move 1.5 ns of logic after it. The gate
-       is gone and the clock lines carry wire loads.
-     - ``ref_settle`` on the extracted channel and ladder; the figure is
-       withheld when a decision comes later than the one that timed the
-       pointers
+     - Bench-side logic moves the select lines 1.5 ns after each edge's own
+       slowest decision, counted where the NOR latch's code line holds it,
+       through the standard cells' 2 kohm. The gate is gone and the clock
+       lines carry wire loads. The select-latch enables now fall one delay
+       after the clock, so a pointer that arrives up to about 3.9 ns after
+       the edge at ss_hot still reaches the latch.
+     - ``ref_settle`` and ``ref_settle_cold`` on the extracted channel and
+       ladder; ``channel_decision``; ``latch_enable_margin``
    * - RF20
      - One DC run took 75 to 90 minutes a corner and CI 95 minutes on 8 cores.
      - blocks CI on a small machine
@@ -224,7 +226,9 @@ findings carry on the numbering above.
        that a comparator undecided by the next edge would leave in its latch.
      - costs margin, and matters to the model
      - The DC decks count rotation errors; the model's comparator keeps its
-       latch when its decision time exceeds the window.
+       latch when its decision time exceeds the window. With the later latch
+       enables the DC runs count 0 errors at ss_hot and ss_cold and 1 at
+       ff_cold.
      - ``modulator_dc`` rotation errors; model (not yet run)
    * - RF23
      - SFDR read against the largest other line in the band would read about

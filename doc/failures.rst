@@ -116,7 +116,8 @@ Loop overloaded by a step during start-up
    24 clocks. The DAC bias lines charge over 1.7 to 2.8 pF of mirror gates and
    took more than 100 ns to settle, so the DAC could not balance the input and
    both integrators saturated. The DC bench now applies its first input from
-   the start and measures after 260 ns.
+   the start. At ss_hot the first codes come about 360 ns after the release, so
+   its first window opens at 420 ns.
 
 DC gain short by about 4 %
    The first whole-modulator runs read mean codes of 1.031 and 2.953 at -0.5 and
@@ -265,3 +266,79 @@ Cascoded DAC mirrors that would not start
    currents were 6 to 55 % off 0.5 us after PD release. pbias also sits below
    nbias at ss_cold, so no cascode can hold the pbias mirror's drain at its
    diode's level. The stacks were not kept; pbias must be generated another way.
+
+Bias start-up device left on at 1.32 V
+   At ff_slowrc_hot and ss_cold_high the voltage across R_ref sat 30 and 16 mV
+   above VREF. The start-up sense node's pull-down, two long NMOS in series,
+   drew as much current as the sensing PMOS supplied at 1.32 V, so the
+   start-up device stayed half on and fed up to 0.8 uA into the V-to-I
+   amplifier's output. Two inverters now drive the start-up device's gate, the
+   sensing PMOS is stronger and the pull-down has a third device.
+   ``bias_regulation`` holds the loop within 5 mV at the five corners and
+   ``bias_regulation_crossed`` at the four crossed ones.
+
+Bias start-up cycling near its switch-off point
+   With the sensing PMOS the size of the core device it watches, the start-up
+   let go within a factor of 1.6 of the final current, and at a VREF of 30 to
+   60 mV it switched on and off with 100 to 170 mV peak to peak across R_ref.
+   The sensing PMOS now gives 1.75 times the core device's current on half
+   its gate area, so the start-up lets go at a quarter of the final current
+   or less.
+
+OTA swing short at the low supply
+   At 1.08 V with fast rsil, where the bias current is highest, OTA1's output
+   swing read 243 mV at ff_hot_low and 247 mV at ss_fastrc_cold against 250 mV.
+   The output sink left saturation on the low side. It is now twice as wide
+   (128 um), which gives 265 and 270 mV there and 274.5 mV at ff_cold, and
+   OTA1's phase margin falls from 65.3 to 57.2 deg at ff_cold.
+
+Select latch closed before the pointer arrived
+   The latch enables lea and leb fell with the other channel's clock, 2.5 ns
+   after its sampling edge, while the comparators and NOR latches take up to
+   1.3 ns at small overdrive and the logic 1.5 ns. The pointer then reached
+   the latch after it had closed, which gave 17, 18 and 5 rotation errors in
+   the DC runs at ss_hot, ss_cold and ff_cold and the withheld reference
+   figure. Both edges of each enable now come from the long-L delay chain, so
+   the latch closes about 3.9 ns after the other channel's edge at ss_hot and
+   at least 1.1 ns before its own. With a chain of L = 0.4 um one late
+   decision at ss_cold still met a closing latch in the DC run, and with
+   0.5 um the reference bench still missed one pointer at ss_cold once it
+   counted the NOR latch (2.92 LSB); the chain is now 0.6 um.
+
+Reference bench timed from a decision it could not see
+   Timing every edge from one slowest decision did not converge, because at
+   5 % overdrive the decisions depend on when the select lines move (0.76,
+   1.03 and 1.30 ns at ss_cold for timings of 0.5, 0.81 and 1.08 ns). The
+   bench now moves the select lines 1.5 ns after each edge's own slowest
+   decision, as the logic does. It first counted a decision at the comparator
+   output and left out the NOR latch, which adds up to 0.5 ns at ss_hot where
+   a code line moves; counted at the code line, the figure at ss_hot moved
+   from 0.215 to 0.242 LSB, and at ss_cold the latch missed a pointer until
+   the enable delay grew.
+
+Bench checks that passed without running
+   In ngspice an `if` on a missing vector is false, and a vector made before
+   a `tran` is not visible in the new plot, so two checks of the reference
+   bench passed without being evaluated. Each check now prints its figure
+   only on a condition that evaluated true, and its vectors are made after
+   the run.
+
+Comparator offset held by the latch pair
+   Longer input pairs alone left 6.8 mV of the comparator's offset sigma,
+   most of it from the cross-coupled PMOS at 3/0.13 um, whose 2 nm length
+   draw is a large part of their length. Widened to 7 um they cut the offset
+   and regenerate faster; with input pairs of 8/0.4 um the sigma reads 8.69 mV
+   over 30 samples at tt.
+
+Thresholds compressed by reference kickback
+   With 10/0.4 um input pairs the reference pair kicked its lines up about
+   90 mV in common mode at each sampling edge while V2 on its larger
+   capacitance barely moved, so the reference pair took less of the tail and
+   every threshold shrank by 5 %. The pairs are 8 um wide, and two
+   0.5/0.4 um PMOS on the complementary clock cancel the common-mode kick.
+
+Time step too small at a comparator's balance point
+   The threshold decks stopped with 'timestep too small' at ff_hot_low when a
+   comparator regenerated from within a few tenths of a millivolt of balance,
+   naming a quiet node. The circuit is not at fault; reltol 5e-4 in those two
+   decks runs every case.

@@ -19,17 +19,19 @@ proc strongarm {k} {
     tie n
     mos $c.m1a pmos 2 0.13 $c.clkb clk vdd
     mos $c.m1b pmos 2 0.13 $c.clkb clk vdd
+    mos $c.m16 pmos 0.5 0.4 $c.clkb refp$k $c.clkb
+    mos $c.m17 pmos 0.5 0.4 $c.clkb refn$k $c.clkb 1
     foreach f {a b c d} {
         mos $c.m3$f pmos 5 0.13 $c.tail $c.clkb vdd
     }
     tie n
     foreach {m g d f} [list m4a vinp xa 0 m5a vinn xb 1 m7a refp$k xb 0 m6a refn$k xa 1 \
                             m6b refn$k xa 0 m7b refp$k xb 1 m5b vinn xb 0 m4b vinp xa 1] {
-        mos $c.$m pmos 3 0.2 $c.$d $g $c.tail $f
+        mos $c.$m pmos 4 0.4 $c.$d $g $c.tail $f
     }
     tie n
-    mos $c.m8 pmos 3 0.13 o${k}n o${k}p $c.xa
-    mos $c.m9 pmos 3 0.13 o${k}p o${k}n $c.xb 1
+    mos $c.m8 pmos 7 0.13 o${k}n o${k}p $c.xa
+    mos $c.m9 pmos 7 0.13 o${k}p o${k}n $c.xb 1
     tie n
     well $start [expr {$cursor - 0.5}]
 
@@ -194,7 +196,7 @@ foreach i {0 1 2 3} {
 # Each reference line rises from its capacitor and switches straight to its
 # comparator, beside its partner line, and keeps 3 um from every other riser,
 # whose swing it would otherwise pick up unevenly. Some pairs step aside.
-array set shift {refp0 7.95 refn0 7.95 refp2 10.6 refn2 10.6}
+array set shift {refp0 7.95 refn0 7.95 refp2 4.1 refn2 4.1 refp3 -3.8 refn3 -3.8}
 foreach k {0 1 2 3} {
     set partner(refp$k) refn$k
     set partner(refn$k) refp$k
@@ -210,14 +212,14 @@ foreach net $lines {
 }
 
 # Metal1 trims of each comparator, the part of the way from the o_p and xa
-# tracks to their partners'. A quarter of a femtofarad between o_p and o_n, or
-# between xa and xb, moves the trip point by about 2 mV, and the reference
-# risers load each comparator differently. The trims were set from trip points
-# of the extracted channel at ss_hot, found with V2 stepped by 0.5 mV at
-# pointers 0 and 2, and put all four within 0.75 mV of the schematic channel's
-# in the same deck. Any change to the comparator rows or the reference risers
-# needs them set again.
-array set output_reach {0 0.0 1 0.2 2 0.1 3 0.35}
+# tracks to their partners'. The reference risers load each comparator
+# differently. With the present sizes, 0.1 more output_reach moves the trip
+# point by about +0.4 mV and 0.1 more xa_reach by about -0.6 mV. Only
+# output_reach was set again, from the channel_threshold bench on the
+# extracted channel at ss_hot, which puts all four trip points within 0.5 mV
+# of the schematic channel's in the same deck. Any change to the comparator
+# rows or the reference risers needs them set again.
+array set output_reach {0 0.4 1 0.3 2 0.45 3 0.2}
 array set xa_reach {0 0.6 1 0.5 2 0.8 3 0.5}
 
 # Two rows of two comparators. Each net of a matched pair has a quiet supply

@@ -3,11 +3,20 @@
 
 namespace eval bench_times {}
 
-# seconds from the deck being written to the log's last line
+# seconds from the deck (or a command bench's command) being written to the
+# last line of its log
+proc bench_times::run_files {folder} {
+    foreach {start end} {run.sp run.log command.log.cmd command.log} {
+        if {[file exists [file join $folder $start]]} {
+            return [list [file join $folder $start] [file join $folder $end]]
+        }
+    }
+    return {}
+}
+
 proc bench_times::run_seconds {folder} {
-    set deck [file join $folder run.sp]
-    set log [file join $folder run.log]
-    if {![file exists $deck] || ![file exists $log]} { error "no deck and log in $folder" }
+    lassign [run_files $folder] deck log
+    if {$deck eq "" || ![file exists $log]} { error "no deck and log in $folder" }
     set seconds [expr {[file mtime $log] - [file mtime $deck]}]
     if {$seconds < 0} { error "the log in $folder is older than its deck" }
     return $seconds
@@ -21,7 +30,7 @@ proc bench_times::by_bench {spec_folder} {
         set total 0
         set runs 0
         foreach run_folder [glob -nocomplain -type d -directory $bench_folder *] {
-            if {![file exists [file join $run_folder run.sp]]} continue
+            if {[run_files $run_folder] eq ""} continue
             incr total [run_seconds $run_folder]
             incr runs
         }
@@ -39,5 +48,25 @@ proc bench_times::report {name spec_folder} {
         incr sum $seconds
     }
     puts [format "time: %-12s %-16s %6d s" $name total $sum]
+    return $sum
+}
+
+# spec folders of the fault reruns under one configuration's folder
+proc bench_times::fault_folders {config_folder} {
+    if {![file isdirectory $config_folder]} { error "no configuration folder $config_folder" }
+    set folders [dict create]
+    foreach fault_folder [lsort [glob -nocomplain -type d -directory [file join $config_folder faults] *]] {
+        set spec_folder [file join $fault_folder run spec]
+        if {[file isdirectory $spec_folder]} { dict set folders [file tail $fault_folder] $spec_folder }
+    }
+    return $folders
+}
+
+# bench times of a configuration and of its fault reruns
+proc bench_times::report_all {name config_folder} {
+    set sum [report $name [file join $config_folder spec]]
+    dict for {fault spec_folder} [fault_folders $config_folder] {
+        incr sum [report $name:$fault $spec_folder]
+    }
     return $sum
 }

@@ -44,13 +44,27 @@ proc collect {name channel} {
     }
 }
 
+# Share the cores so that the runs do not queue for them and each bench's time
+# stays close to its CPU time. The five whole-modulator runs and the start-up
+# run take six eighths, the block benches two, and the drawn blocks one each.
+proc cores_for {name cores} {
+    set eighths [dict create tourdwa 6 blocks 2]
+    if {![dict exists $eighths $name]} { return 1 }
+    return [expr {max(1, $cores * [dict get $eighths $name] / 8)}]
+}
+if {[catch {exec nproc} cores] || ![string is integer -strict $cores] || $cores < 1} {
+    puts "check: cannot count the cores ($cores)"
+    exit 1
+}
+
 set configs {}
 foreach config [lsort [glob signoff/*.toml]] {
     if {[string match *.limits.toml $config]} continue
     set name [file rootname [file tail $config]]
     lappend configs $name $config
-    puts "check: signoff run $config started"
-    set channel [open [list |signoff run $config 2>@1] r]
+    set jobs [cores_for $name $cores]
+    puts "check: signoff run $config started on $jobs of $cores cores"
+    set channel [open [list |signoff run $config -j $jobs 2>@1] r]
     fconfigure $channel -blocking 0 -buffering line
     fileevent $channel readable [list collect $name $channel]
 }
@@ -70,7 +84,7 @@ foreach {name config} $configs {
         lappend misses "signoff run $config"
         puts "check: signoff run $config FAILED"
     }
-    if {[catch {bench_times::report $name [file join build signoff $name spec]} bench_seconds]} {
+    if {[catch {bench_times::report_all $name [file join build signoff $name]} bench_seconds]} {
         puts "check: no bench times for $name ($bench_seconds)"
         incr failed
         lappend misses "bench times of $name"

@@ -85,30 +85,30 @@ C {sg13g2_pr/cap_cmim.sym} 620 540 0 0 {name=C1 model=cap_cmim w=40u l=40u m=1 s
 C {lab_pin.sym} 620 510 0 0 {name=l51 sig_type=std_logic lab=ao}
 C {lab_pin.sym} 620 570 0 0 {name=l52 sig_type=std_logic lab=vss}
 T {dominant pole for 45 degrees or more} 560 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 540 0 0 {name=M11 l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 540 0 0 {name=M11 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 570 0 1 {name=l53 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 860 540 0 0 {name=l54 sig_type=std_logic lab=g}
 C {lab_pin.sym} 900 510 0 1 {name=l55 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 900 540 0 1 {name=l56 sig_type=std_logic lab=vdd}
-T {half of M3, senses current on g} 820 590 0 0 0.2 0.2 {}
+T {1.75 times the current of M3 at half its gate area, outruns the pull-down at a quarter of the final current or less} 820 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 540 0 0 {name=M12 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 510 0 1 {name=l57 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 1120 540 0 0 {name=l58 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 1160 570 0 1 {name=l59 sig_type=std_logic lab=sw}
 C {lab_pin.sym} 1160 540 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {weak pull-down, about 1 uA} 1080 590 0 0 0.2 0.2 {}
+T {weak pull-down, three in series, 1.5 to 4.6 uA over the corners} 1080 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 540 0 0 {name=M13 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 510 0 1 {name=l61 sig_type=std_logic lab=sw}
 C {lab_pin.sym} 1380 540 0 0 {name=l62 sig_type=std_logic lab=pdb}
-C {lab_pin.sym} 1420 570 0 1 {name=l63 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 570 0 1 {name=l63 sig_type=std_logic lab=sw2}
 C {lab_pin.sym} 1420 540 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {weak pull-down, about 1 uA} 1340 590 0 0 0.2 0.2 {}
+T {weak pull-down, three in series, 1.5 to 4.6 uA over the corners} 1340 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 760 0 0 {name=M28 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 790 0 1 {name=l65 sig_type=std_logic lab=ao}
-C {lab_pin.sym} 80 760 0 0 {name=l66 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 80 760 0 0 {name=l66 sig_type=std_logic lab=sd}
 C {lab_pin.sym} 120 730 0 1 {name=l67 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 760 0 1 {name=l68 sig_type=std_logic lab=vdd}
-T {charges the compensation cap until g carries current} 40 810 0 0 0.2 0.2 {}
+T {charges the compensation cap until g carries current, gate at VDD after} 40 810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 760 0 0 {name=M14 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 790 0 1 {name=l69 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 340 760 0 0 {name=l70 sig_type=std_logic lab=g}
@@ -469,3 +469,33 @@ C {lab_pin.sym} 80 3900 0 0 {name=l1201 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 120 3930 0 1 {name=l1202 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 3900 0 1 {name=l1203 sig_type=std_logic lab=vss}
 T {minimum size, holds the amplifier tail low while off} 40 3950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 3900 0 0 {name=M36 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 3870 0 1 {name=l1204 sig_type=std_logic lab=sw2}
+C {lab_pin.sym} 340 3900 0 0 {name=l1205 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 380 3930 0 1 {name=l1206 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 3900 0 1 {name=l1207 sig_type=std_logic lab=vss}
+T {weak pull-down, three in series, 1.5 to 4.6 uA over the corners} 300 3950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 3900 0 0 {name=M37 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 3930 0 1 {name=l1208 sig_type=std_logic lab=sc}
+C {lab_pin.sym} 600 3900 0 0 {name=l1209 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 640 3870 0 1 {name=l1210 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 640 3900 0 1 {name=l1211 sig_type=std_logic lab=vdd}
+T {static inverter, minimum size} 560 3950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 3900 0 0 {name=M38 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 3870 0 1 {name=l1212 sig_type=std_logic lab=sc}
+C {lab_pin.sym} 860 3900 0 0 {name=l1213 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 900 3930 0 1 {name=l1214 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 900 3900 0 1 {name=l1215 sig_type=std_logic lab=vss}
+T {static inverter, minimum size} 820 3950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 3900 0 0 {name=M39 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1160 3930 0 1 {name=l1216 sig_type=std_logic lab=sd}
+C {lab_pin.sym} 1120 3900 0 0 {name=l1217 sig_type=std_logic lab=sc}
+C {lab_pin.sym} 1160 3870 0 1 {name=l1218 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1160 3900 0 1 {name=l1219 sig_type=std_logic lab=vdd}
+T {static inverter, minimum size, pulls the start-up gate fully to VDD} 1080 3950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 3900 0 0 {name=M40 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 3870 0 1 {name=l1220 sig_type=std_logic lab=sd}
+C {lab_pin.sym} 1380 3900 0 0 {name=l1221 sig_type=std_logic lab=sc}
+C {lab_pin.sym} 1420 3930 0 1 {name=l1222 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 3900 0 1 {name=l1223 sig_type=std_logic lab=vss}
+T {static inverter, minimum size} 1340 3950 0 0 0.2 0.2 {}

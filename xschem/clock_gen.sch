@@ -261,78 +261,66 @@ C {lab_pin.sym} 80 1640 0 0 {name=l158 sig_type=std_logic lab=ckb_n}
 C {lab_pin.sym} 120 1670 0 1 {name=l159 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 1640 0 1 {name=l160 sig_type=std_logic lab=vss}
 T {drives four comparators} 40 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 1640 0 0 {name=MEA1P l=0.4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 1640 0 0 {name=MEA1P l=0.6u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 1670 0 1 {name=l161 sig_type=std_logic lab=da1}
 C {lab_pin.sym} 340 1640 0 0 {name=l162 sig_type=std_logic lab=ckb}
 C {lab_pin.sym} 380 1610 0 1 {name=l163 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 380 1640 0 1 {name=l164 sig_type=std_logic lab=vsw}
-T {long L sets the delay} 300 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 1640 0 0 {name=MEA1N l=0.4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {long L delays both enable edges} 300 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 1640 0 0 {name=MEA1N l=0.6u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 1610 0 1 {name=l165 sig_type=std_logic lab=da1}
 C {lab_pin.sym} 600 1640 0 0 {name=l166 sig_type=std_logic lab=ckb}
 C {lab_pin.sym} 640 1670 0 1 {name=l167 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 640 1640 0 1 {name=l168 sig_type=std_logic lab=vss}
-T {long L sets the delay} 560 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 1640 0 0 {name=MEA2P l=0.4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {long L delays both enable edges} 560 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 1640 0 0 {name=MEA2P l=0.6u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 1670 0 1 {name=l169 sig_type=std_logic lab=da2}
 C {lab_pin.sym} 860 1640 0 0 {name=l170 sig_type=std_logic lab=da1}
 C {lab_pin.sym} 900 1610 0 1 {name=l171 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 900 1640 0 1 {name=l172 sig_type=std_logic lab=vsw}
-T {long L sets the delay} 820 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 1640 0 0 {name=MEA2N l=0.4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {long L delays both enable edges} 820 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 1640 0 0 {name=MEA2N l=0.6u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 1610 0 1 {name=l173 sig_type=std_logic lab=da2}
 C {lab_pin.sym} 1120 1640 0 0 {name=l174 sig_type=std_logic lab=da1}
 C {lab_pin.sym} 1160 1670 0 1 {name=l175 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1160 1640 0 1 {name=l176 sig_type=std_logic lab=vss}
-T {long L sets the delay} 1080 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1640 0 0 {name=MEA3P l=0.4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {long L delays both enable edges} 1080 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1640 0 0 {name=MEA3P l=0.6u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 1670 0 1 {name=l177 sig_type=std_logic lab=da3}
 C {lab_pin.sym} 1380 1640 0 0 {name=l178 sig_type=std_logic lab=da2}
 C {lab_pin.sym} 1420 1610 0 1 {name=l179 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 1420 1640 0 1 {name=l180 sig_type=std_logic lab=vsw}
-T {long L sets the delay} 1340 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1860 0 0 {name=MEA3N l=0.4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {long L delays both enable edges} 1340 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1860 0 0 {name=MEA3N l=0.6u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1830 0 1 {name=l181 sig_type=std_logic lab=da3}
 C {lab_pin.sym} 80 1860 0 0 {name=l182 sig_type=std_logic lab=da2}
 C {lab_pin.sym} 120 1890 0 1 {name=l183 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 1860 0 1 {name=l184 sig_type=std_logic lab=vss}
-T {long L sets the delay} 40 1910 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 1860 0 0 {name=MEA4P l=0.4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {long L delays both enable edges} 40 1910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 1860 0 0 {name=MEA4P l=0.6u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 1890 0 1 {name=l185 sig_type=std_logic lab=da4}
 C {lab_pin.sym} 340 1860 0 0 {name=l186 sig_type=std_logic lab=da3}
 C {lab_pin.sym} 380 1830 0 1 {name=l187 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 380 1860 0 1 {name=l188 sig_type=std_logic lab=vsw}
-T {long L sets the delay} 300 1910 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 1860 0 0 {name=MEA4N l=0.4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {long L delays both enable edges} 300 1910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 1860 0 0 {name=MEA4N l=0.6u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 1830 0 1 {name=l189 sig_type=std_logic lab=da4}
 C {lab_pin.sym} 600 1860 0 0 {name=l190 sig_type=std_logic lab=da3}
 C {lab_pin.sym} 640 1890 0 1 {name=l191 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 640 1860 0 1 {name=l192 sig_type=std_logic lab=vss}
-T {long L sets the delay} 560 1910 0 0 0.2 0.2 {}
+T {long L delays both enable edges} 560 1910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 1860 0 0 {name=MFAP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 1890 0 1 {name=l193 sig_type=std_logic lab=lea_n}
 C {lab_pin.sym} 860 1860 0 0 {name=l194 sig_type=std_logic lab=da4}
 C {lab_pin.sym} 900 1830 0 1 {name=l195 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 900 1860 0 1 {name=l196 sig_type=std_logic lab=vsw}
-T {falls with the clock} 820 1910 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 1860 0 0 {name=MFAP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1160 1890 0 1 {name=l197 sig_type=std_logic lab=lea_n}
-C {lab_pin.sym} 1120 1860 0 0 {name=l198 sig_type=std_logic lab=ckb}
-C {lab_pin.sym} 1160 1830 0 1 {name=l199 sig_type=std_logic lab=vsw}
-C {lab_pin.sym} 1160 1860 0 1 {name=l200 sig_type=std_logic lab=vsw}
-T {falls with the clock} 1080 1910 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1860 0 0 {name=MFAN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {inverts the delayed clock, drives one buffer} 820 1910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1860 0 0 {name=MFAN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1830 0 1 {name=l201 sig_type=std_logic lab=lea_n}
 C {lab_pin.sym} 1380 1860 0 0 {name=l202 sig_type=std_logic lab=da4}
-C {lab_pin.sym} 1420 1890 0 1 {name=l203 sig_type=std_logic lab=fa}
+C {lab_pin.sym} 1420 1890 0 1 {name=l203 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 1860 0 1 {name=l204 sig_type=std_logic lab=vss}
-T {late input next to the output} 1340 1910 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 2080 0 0 {name=MFAN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 2050 0 1 {name=l205 sig_type=std_logic lab=fa}
-C {lab_pin.sym} 80 2080 0 0 {name=l206 sig_type=std_logic lab=ckb}
-C {lab_pin.sym} 120 2110 0 1 {name=l207 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 120 2080 0 1 {name=l208 sig_type=std_logic lab=vss}
-T {falls with the clock} 40 2130 0 0 0.2 0.2 {}
+T {half the PMOS width for equal edges} 1340 1910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 2080 0 0 {name=MKAP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 2110 0 1 {name=l209 sig_type=std_logic lab=lea}
 C {lab_pin.sym} 340 2080 0 0 {name=l210 sig_type=std_logic lab=lea_n}
@@ -345,78 +333,66 @@ C {lab_pin.sym} 600 2080 0 0 {name=l214 sig_type=std_logic lab=lea_n}
 C {lab_pin.sym} 640 2110 0 1 {name=l215 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 640 2080 0 1 {name=l216 sig_type=std_logic lab=vss}
 T {drives the select latch} 560 2130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 2080 0 0 {name=MEB1P l=0.4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 2080 0 0 {name=MEB1P l=0.6u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 2110 0 1 {name=l217 sig_type=std_logic lab=db1}
 C {lab_pin.sym} 860 2080 0 0 {name=l218 sig_type=std_logic lab=cka}
 C {lab_pin.sym} 900 2050 0 1 {name=l219 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 900 2080 0 1 {name=l220 sig_type=std_logic lab=vsw}
-T {long L sets the delay} 820 2130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 2080 0 0 {name=MEB1N l=0.4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {long L delays both enable edges} 820 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 2080 0 0 {name=MEB1N l=0.6u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 2050 0 1 {name=l221 sig_type=std_logic lab=db1}
 C {lab_pin.sym} 1120 2080 0 0 {name=l222 sig_type=std_logic lab=cka}
 C {lab_pin.sym} 1160 2110 0 1 {name=l223 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1160 2080 0 1 {name=l224 sig_type=std_logic lab=vss}
-T {long L sets the delay} 1080 2130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2080 0 0 {name=MEB2P l=0.4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {long L delays both enable edges} 1080 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2080 0 0 {name=MEB2P l=0.6u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 2110 0 1 {name=l225 sig_type=std_logic lab=db2}
 C {lab_pin.sym} 1380 2080 0 0 {name=l226 sig_type=std_logic lab=db1}
 C {lab_pin.sym} 1420 2050 0 1 {name=l227 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 1420 2080 0 1 {name=l228 sig_type=std_logic lab=vsw}
-T {long L sets the delay} 1340 2130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 2300 0 0 {name=MEB2N l=0.4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {long L delays both enable edges} 1340 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 2300 0 0 {name=MEB2N l=0.6u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 2270 0 1 {name=l229 sig_type=std_logic lab=db2}
 C {lab_pin.sym} 80 2300 0 0 {name=l230 sig_type=std_logic lab=db1}
 C {lab_pin.sym} 120 2330 0 1 {name=l231 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 2300 0 1 {name=l232 sig_type=std_logic lab=vss}
-T {long L sets the delay} 40 2350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 2300 0 0 {name=MEB3P l=0.4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {long L delays both enable edges} 40 2350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 2300 0 0 {name=MEB3P l=0.6u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 2330 0 1 {name=l233 sig_type=std_logic lab=db3}
 C {lab_pin.sym} 340 2300 0 0 {name=l234 sig_type=std_logic lab=db2}
 C {lab_pin.sym} 380 2270 0 1 {name=l235 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 380 2300 0 1 {name=l236 sig_type=std_logic lab=vsw}
-T {long L sets the delay} 300 2350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 2300 0 0 {name=MEB3N l=0.4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {long L delays both enable edges} 300 2350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 2300 0 0 {name=MEB3N l=0.6u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 2270 0 1 {name=l237 sig_type=std_logic lab=db3}
 C {lab_pin.sym} 600 2300 0 0 {name=l238 sig_type=std_logic lab=db2}
 C {lab_pin.sym} 640 2330 0 1 {name=l239 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 640 2300 0 1 {name=l240 sig_type=std_logic lab=vss}
-T {long L sets the delay} 560 2350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 2300 0 0 {name=MEB4P l=0.4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {long L delays both enable edges} 560 2350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 2300 0 0 {name=MEB4P l=0.6u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 2330 0 1 {name=l241 sig_type=std_logic lab=db4}
 C {lab_pin.sym} 860 2300 0 0 {name=l242 sig_type=std_logic lab=db3}
 C {lab_pin.sym} 900 2270 0 1 {name=l243 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 900 2300 0 1 {name=l244 sig_type=std_logic lab=vsw}
-T {long L sets the delay} 820 2350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 2300 0 0 {name=MEB4N l=0.4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {long L delays both enable edges} 820 2350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 2300 0 0 {name=MEB4N l=0.6u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 2270 0 1 {name=l245 sig_type=std_logic lab=db4}
 C {lab_pin.sym} 1120 2300 0 0 {name=l246 sig_type=std_logic lab=db3}
 C {lab_pin.sym} 1160 2330 0 1 {name=l247 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1160 2300 0 1 {name=l248 sig_type=std_logic lab=vss}
-T {long L sets the delay} 1080 2350 0 0 0.2 0.2 {}
+T {long L delays both enable edges} 1080 2350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2300 0 0 {name=MFBP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 2330 0 1 {name=l249 sig_type=std_logic lab=leb_n}
 C {lab_pin.sym} 1380 2300 0 0 {name=l250 sig_type=std_logic lab=db4}
 C {lab_pin.sym} 1420 2270 0 1 {name=l251 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 1420 2300 0 1 {name=l252 sig_type=std_logic lab=vsw}
-T {falls with the clock} 1340 2350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 2520 0 0 {name=MFBP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 2550 0 1 {name=l253 sig_type=std_logic lab=leb_n}
-C {lab_pin.sym} 80 2520 0 0 {name=l254 sig_type=std_logic lab=cka}
-C {lab_pin.sym} 120 2490 0 1 {name=l255 sig_type=std_logic lab=vsw}
-C {lab_pin.sym} 120 2520 0 1 {name=l256 sig_type=std_logic lab=vsw}
-T {falls with the clock} 40 2570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 2520 0 0 {name=MFBN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {inverts the delayed clock, drives one buffer} 1340 2350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 2520 0 0 {name=MFBN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 2490 0 1 {name=l257 sig_type=std_logic lab=leb_n}
 C {lab_pin.sym} 340 2520 0 0 {name=l258 sig_type=std_logic lab=db4}
-C {lab_pin.sym} 380 2550 0 1 {name=l259 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 380 2550 0 1 {name=l259 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 2520 0 1 {name=l260 sig_type=std_logic lab=vss}
-T {late input next to the output} 300 2570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 2520 0 0 {name=MFBN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 2490 0 1 {name=l261 sig_type=std_logic lab=fb}
-C {lab_pin.sym} 600 2520 0 0 {name=l262 sig_type=std_logic lab=cka}
-C {lab_pin.sym} 640 2550 0 1 {name=l263 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 640 2520 0 1 {name=l264 sig_type=std_logic lab=vss}
-T {falls with the clock} 560 2570 0 0 0.2 0.2 {}
+T {half the PMOS width for equal edges} 300 2570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 2520 0 0 {name=MKBP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 2550 0 1 {name=l265 sig_type=std_logic lab=leb}
 C {lab_pin.sym} 860 2520 0 0 {name=l266 sig_type=std_logic lab=leb_n}

@@ -62,18 +62,18 @@ C {lab_pin.sym} 380 300 0 0 {name=l30 sig_type=std_logic lab=cmd}
 C {lab_pin.sym} 420 330 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 300 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {1/8 of the load, opposite drive trims CM gain} 460 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=M9 l=0.25u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=M9 l=0.25u w=128u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 1 {name=l33 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 780 300 0 0 {name=l34 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 820 330 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 300 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {output sink, L=0.25u for speed, W for 0.25 V swing when fast and hot} 860 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M10 l=0.25u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {output sink, L=0.25u for speed, W for 0.25 V swing at 1.08 V when fast and hot} 860 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M10 l=0.25u w=128u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 1 {name=l37 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1180 300 0 0 {name=l38 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 1220 330 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 300 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {output sink, L=0.25u for speed, W for 0.25 V swing when fast and hot} 1260 350 0 0 0.2 0.2 {}
+T {output sink, L=0.25u for speed, W for 0.25 V swing at 1.08 V when fast and hot} 1260 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 300 0 0 {name=M11 l=0.5u w=480u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 330 0 1 {name=l41 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1580 300 0 0 {name=l42 sig_type=std_logic lab=ibias}

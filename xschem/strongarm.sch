@@ -31,42 +31,42 @@ C {lab_pin.sym} 780 0 0 0 {name=l19 lab=clkb}
 C {lab_pin.sym} 820 -30 0 1 {name=l20 lab=vdd}
 C {lab_pin.sym} 820 0 0 1 {name=l21 lab=vdd}
 T {W=20u for 0.5 ns decision} 740 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=M4 l=0.2u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=M4 l=0.4u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 290 0 1 {name=l22 lab=xa}
 C {lab_pin.sym} -20 260 0 0 {name=l23 lab=inp}
 C {lab_pin.sym} 20 230 0 1 {name=l24 lab=tail}
 C {lab_pin.sym} 20 260 0 1 {name=l25 lab=vdd}
-T {WL=1.2u2 for offset} -60 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 260 0 0 {name=M5 l=0.2u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {L=0.4u, as the 2 nm length draw sets the offset, W=8u for little kickback} -60 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 260 0 0 {name=M5 l=0.4u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 290 0 1 {name=l26 lab=xb}
 C {lab_pin.sym} 380 260 0 0 {name=l27 lab=inn}
 C {lab_pin.sym} 420 230 0 1 {name=l28 lab=tail}
 C {lab_pin.sym} 420 260 0 1 {name=l29 lab=vdd}
-T {WL=1.2u2 for offset} 340 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 260 0 0 {name=M6 l=0.2u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {L=0.4u, as the 2 nm length draw sets the offset, W=8u for little kickback} 340 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 260 0 0 {name=M6 l=0.4u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 290 0 1 {name=l30 lab=xa}
 C {lab_pin.sym} 780 260 0 0 {name=l31 lab=refn}
 C {lab_pin.sym} 820 230 0 1 {name=l32 lab=tail}
 C {lab_pin.sym} 820 260 0 1 {name=l33 lab=vdd}
-T {matches signal pair} 740 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 260 0 0 {name=M7 l=0.2u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {matches the signal pair} 740 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 260 0 0 {name=M7 l=0.4u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 290 0 1 {name=l34 lab=xb}
 C {lab_pin.sym} 1180 260 0 0 {name=l35 lab=refp}
 C {lab_pin.sym} 1220 230 0 1 {name=l36 lab=tail}
 C {lab_pin.sym} 1220 260 0 1 {name=l37 lab=vdd}
-T {matches signal pair} 1140 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=M8 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {matches the signal pair} 1140 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=M8 l=0.13u w=7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 550 0 1 {name=l38 lab=outn}
 C {lab_pin.sym} -20 520 0 0 {name=l39 lab=outp}
 C {lab_pin.sym} 20 490 0 1 {name=l40 lab=xa}
 C {lab_pin.sym} 20 520 0 1 {name=l41 lab=vdd}
-T {W=3u, offset refers 1:1} -60 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 520 0 0 {name=M9 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W=7u for less offset and faster regeneration} -60 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 520 0 0 {name=M9 l=0.13u w=7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 550 0 1 {name=l42 lab=outp}
 C {lab_pin.sym} 380 520 0 0 {name=l43 lab=outn}
 C {lab_pin.sym} 420 490 0 1 {name=l44 lab=xb}
 C {lab_pin.sym} 420 520 0 1 {name=l45 lab=vdd}
-T {W=3u, offset refers 1:1} 340 580 0 0 0.2 0.2 {}
+T {W=7u for less offset and faster regeneration} 340 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 520 0 0 {name=M10 l=0.2u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 490 0 1 {name=l46 lab=outn}
 C {lab_pin.sym} 780 520 0 0 {name=l47 lab=outp}
@@ -103,3 +103,15 @@ C {lab_pin.sym} 1180 780 0 0 {name=l67 lab=clkb}
 C {lab_pin.sym} 1220 810 0 1 {name=l68 lab=vss}
 C {lab_pin.sym} 1220 780 0 1 {name=l69 lab=vss}
 T {L=0.26u, best offset tried} 1140 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=M16 l=0.4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1070 0 1 {name=l70 lab=clkb}
+C {lab_pin.sym} -20 1040 0 0 {name=l71 lab=refp}
+C {lab_pin.sym} 20 1010 0 1 {name=l72 lab=clkb}
+C {lab_pin.sym} 20 1040 0 1 {name=l73 lab=vdd}
+T {W=0.5u cancels the reference pair's common-mode kickback} -60 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1040 0 0 {name=M17 l=0.4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1070 0 1 {name=l74 lab=clkb}
+C {lab_pin.sym} 380 1040 0 0 {name=l75 lab=refn}
+C {lab_pin.sym} 420 1010 0 1 {name=l76 lab=clkb}
+C {lab_pin.sym} 420 1040 0 1 {name=l77 lab=vdd}
+T {matches M16} 340 1100 0 0 0.2 0.2 {}

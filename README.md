@@ -76,28 +76,34 @@ are listed in `signoff/pending`, which CI prints.
 ### Crossed corners
 
 Each block's shortest bench was run once at four crossings that the
-specification's ranges allow, with `make crossed` on the schematic. That run
-was made before the drawn ladder and channel were wired into
-`records/records.toml`, so its threshold and switch benches used the schematic
-ladder and channel; the bias, amplifier, DAC, latch and clock schematics are
-those of this revision. These corners are not part of CI, and a rerun now
-simulates the extracted ladder and channel.
+specification's ranges allow, with `make crossed` on this revision (schematic
+transistors, with the extracted ladder and channel where a bench holds them).
+These corners are not part of the five of the specification. The cases that
+missed before and are mended now run in CI as rows of `signoff/blocks.toml`
+(`bias_regulation_crossed`, `ota_swing_crossed`,
+`comparator_thresholds_crossed`).
 
 | Crossing | Process, supply, temperature, passives | What missed |
 |---|---|---|
-| ss_fastrc_cold | ss, 1.08 V, -20 C, fast rsil and MIM | OTA tail headroom 33 mV against 50 mV; OTA swing 247 mV against 250 mV |
-| ff_slowrc_hot | ff, 1.32 V, 85 C, slow rsil and MIM | bias V-to-I loop out of regulation, V(x) = 330 mV against VREF = 300 mV |
-| ff_hot_low | ff, 1.08 V, 85 C, fast rsil and MIM | OTA swing 243 mV; the threshold bench stopped with 'timestep too small' |
-| ss_cold_high | ss, 1.32 V, -20 C, slow rsil and MIM | bias V-to-I loop out of regulation, V(x) = 316 mV |
+| ss_fastrc_cold | ss, 1.08 V, -20 C, fast rsil and MIM | OTA tail headroom 34 mV against 50 mV |
+| ff_slowrc_hot | ff, 1.32 V, 85 C, slow rsil and MIM | comparator thresholds 6.9 % inside the taps against 5 % |
+| ff_hot_low | ff, 1.08 V, 85 C, fast rsil and MIM | nothing |
+| ss_cold_high | ss, 1.32 V, -20 C, slow rsil and MIM | nothing |
 
-Everything else held at every crossing: amplifier and common-mode margins of
-57 deg or more, switch on-resistance at most 1.97 kohm, no latch errors, CKA
-to CKB skew at most 0.53 ps, header drop at most 14.8 mV, bias start within
-0.40 %, comparator thresholds within 3.5 % of their tap differences. The bias
-loop's phase margin at the two crossings where it is out of regulation means
-nothing, because its loop gain there is below 1 at DC. At 1.32 V the bias
-block's start-up device stays partly on and pulls the loop off VREF. These
-misses are listed in `signoff/pending` and are not mended yet.
+Everything else held at every crossing: amplifier and common-mode phase
+margins of 58.3 deg or more and bias loop margins of 57.2 deg or more, OTA
+swing of 265 mV or more per side, the bias loop within 3.8 mV of VREF, bias
+start within 0.76 %, switch on-resistance at most 1.97 kohm, no latch
+errors, CKA to CKB skew at most 0.54 ps, header drop at most 15.0 mV and each
+select-latch enable low at least 1.35 ns before its own channel samples.
+Thresholds read 4.03 % at ss_fastrc_cold. In the first run of `make crossed`,
+before the changes of this revision, the bias loop sat 30 and 16 mV off VREF
+at ff_slowrc_hot and ss_cold_high, because its start-up device stayed partly
+on at 1.32 V, the OTA swing read 243 and 247 mV at ff_hot_low and
+ss_fastrc_cold, and the threshold deck stopped with 'timestep too small' at
+ff_hot_low; those thresholds were then within 3.5 % at every crossing with
+the smaller comparator input pairs. The two misses above are listed in
+`signoff/pending`.
 
 ## Set-up and use
 
