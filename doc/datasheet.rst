@@ -160,20 +160,24 @@ last line is the DAC full scale at the pins against its design value.
      - +1.67 %
      - +0.75 %
 
-The DAC mirrors copy at drain voltages up to 0.15 V away from their diodes,
-which leaves full scale within 0.5 % of its design value at tt only. The
-measured mean codes sit up to two codes in 64 further from the ideal than
-these terms predict (tt: 1.047 and 2.969 against 1.013 and 2.987 from the
-pins), which is the resolution of a 64-clock mean near a quantizer level.
+The terms come from the previous revision's runs. With this revision's bias
+block, whose start-up device no longer leaks into the V-to-I amplifier, the
+clean-clone CI run reads the last line as -0.48 % at tt, -1.73 % at ss_hot,
+-3.77 % at ss_cold, +1.63 % at ff_hot and +0.69 % at ff_cold; the other terms
+were not tabulated again. The DAC mirrors copy at drain voltages up to 0.15 V
+away from their diodes, which leaves full scale within 0.5 % of its design
+value at tt only. The measured mean codes of the same CI run sit within one
+code in 64 of what these terms predict at tt (1.016 and 2.969 against 1.013
+and 2.987 from the pins), the resolution of a 64-clock mean near a quantizer
+level.
 
 Results
 -------
 
-The DC, power, power-down, start-up and reference figures come from
-``signoff sim`` runs of this revision with the extracted channel and ladder;
-the block figures from one ``make test`` run of the same revision on the work
-tree, on schematic transistors with the extracted ladder. The worst corner is
-named where a row runs at several.
+Every figure below comes from one clean-clone ``bash .ci/run`` of this
+revision: schematic transistors with the extracted channel and ladder
+wherever a bench holds them. The worst corner is named where a row runs at
+several.
 
 .. list-table::
    :header-rows: 1
@@ -183,64 +187,67 @@ named where a row runs at several.
      - Limit
      - Where
    * - DC transfer error, -0.5, 0, +0.5 of full scale
-     - 1.67 % of full scale
+     - 0.89 % of full scale
      - 2 %
      - tt
    * - DC transfer error over the corners
-     - 0.28 % (ss_hot) to 1.47 % (ss_cold)
+     - 0.50 % (ss_hot) to 1.68 % (ff_hot)
      - 2 %
      - all five
    * - Pointer rotation errors in the DC runs
-     - 17 (ss_hot), 18 (ss_cold), 5 (ff_cold), 0 (tt, ff_hot)
+     - 1 (ff_cold), 0 (tt, ss_hot, ss_cold, ff_hot)
      - 0
      - not met
    * - Supply power at 200 MS/s
-     - 5.64 mW
+     - 5.75 mW
      - 13 mW
      - tt
    * - Power-down current, clock stopped, logic pins included
      - 0.93 uA
      - 5 uA
      - ff_hot
-   * - Reference error at the sampling edge and through the decision
-     - withheld; 0.121 LSB (0.109 LSB at ss_cold) with the pointers timed
-       from the first edge, but later decisions came 0.37 ns (0.20 ns) slower
+   * - Reference error at the sampling edge and through the decision, extracted channel and ladder
+     - 0.242 LSB (0.241 LSB at ss_cold)
      - 0.25 LSB
-     - ss_hot (not met)
+     - ss_hot
    * - Bias currents 0.5 us after power-down release
-     - 0.038 % from final
+     - 0.044 % from final
      - 5 %
      - ss_cold
+   * - Bias start and regulation, V(R_ref) against VREF
+     - 1.95 %, 3.25 mV (3.75 mV at the crossed corners)
+     - 5 %, 5 mV
+     - worst corner
    * - Phase margin, OTA1 and OTA2 differential loops
-     - 65.3 and 95.4 deg
+     - 57.3 and 96.5 deg
      - 45 deg
      - worst corner
    * - Phase margin, common-mode loops
-     - 59.0 and 63.4 deg
+     - 60.1 and 64.2 deg
      - 45 deg
      - worst corner
    * - Phase margin, bias V-to-I loop
-     - 56.5 deg
+     - 55.3 deg
      - 45 deg
      - worst corner
    * - OTA tail headroom
-     - 57.7 mV
+     - 58.8 mV
      - 50 mV
      - ss_cold
    * - OTA output swing per side
-     - 250.8 mV
+     - 274.5 mV
      - 250 mV
-     - ff_cold (261.8 mV at ss_cold)
+     - ff_cold (283.0 mV at ss_cold, 265.3 mV at ff_hot_low)
    * - OTA1 offset referred to the input, sigma of 30 samples
-     - 0.106 % of full scale
+     - 0.169 % of full scale
      - 0.2 %
      - tt
    * - OTA power, loaded gain-bandwidth
-     - 2.37 mW, 692 MHz
+     - 2.37 mW, 680 MHz
      - 3 mW, 600 MHz
      - tt
    * - Loop coefficients first, kd, ks, k0, g
-     - 1.002, 0.795, 1.283, 0.298, 0.0196
+     - 1.002, 0.796, 1.284, 0.298, 0.0196
      - within 3 % of 1, 0.80, 1.29, 0.30, 0.02
      - tt
    * - Reference switch on-resistance
@@ -248,27 +255,31 @@ named where a row runs at several.
      - 5 kohm
      - ss_hot
    * - Comparator threshold error against tap difference, extracted channel
-     - 2.52 %
+     - 2.61 % (2.22 % at ff_hot_low)
      - 5 %
-     - ss_hot
+     - ff_cold
    * - Comparator offset, sigma of 30 samples
-     - 11.5 mV
+     - 8.69 mV
      - 10 mV
-     - tt (not met)
+     - tt
    * - CKA against CKB skew
-     - 0.45 ps
+     - 0.46 ps
      - 10 ps
      - ff_hot
+   * - Select-latch enable low before its own channel samples
+     - 1.12 ns
+     - 1 ns
+     - ss_hot
    * - Drop across the power-down header
-     - 15.4 mV
+     - 15.7 mV
      - 20 mV
      - ff_hot
    * - DAC unit current, spread of one unit against four (sigma, 30 samples)
-     - 9.96 uA, 0.145 %
+     - 9.96 uA, 0.161 %
      - 9 to 11 uA, 0.26 %
      - tt
    * - DAC full scale against its design value
-     - -3.77 % to +1.67 %
+     - -3.77 % to +1.63 %
      - 0.5 %
      - ss_cold, ff_hot (not met)
    * - DAC full scale, sigma of 30 samples
@@ -276,18 +287,26 @@ named where a row runs at several.
      - 0.3 %
      - tt (not met)
 
+OTA1's input offset rose from 0.106 % in the previous revision's run,
+which had half the output sink width and the earlier bias block; which of the
+two changes moved it was not run apart.
+
 Integrator swing
 ----------------
 
 ``make swing`` runs the whole modulator with a -3 dBFS sine at 1.5625 MHz at
-ff_cold, where R_in C1 is smallest (schematic, with the bias block of this
-revision and the schematic channel). In its run V1 stayed between 0.155 and
-0.629 V, 245 mV at most from its 0.40 V common mode and inside OTA1's measured
-swing of 250.8 mV per side by only 6 mV. V2 swung 404 mV per side about the
-ladder centre and reached 7 mV above ground, far beyond OTA2's linear swing.
-Whether the loop overloads there is not known yet; the model must clip y at
-the measured swing and show it. An earlier run of the same target, before the
-resistor ratio was rebuilt, kept V1 within 201 mV and V2 within 286 mV.
+ff_cold, where R_in C1 is smallest, and reads the extremes of V1 and V2 over
+two signal periods once the loop has settled (520 to 1800 ns). Its run on
+this revision's amplifier, bias block and extracted channel, with the select
+latch enables on a 0.5 um delay chain (0.6 um now), kept V1 within 240 mV of
+its 0.40 V common mode, inside OTA1's measured swing of 274.5 mV per side. V2
+swung 354 mV per side about the ladder centre and came within 19 mV of
+ground (339 mV in the first 400 ns), beyond the linear swing of the same
+amplifier cell. Whether the loop loses SNDR there is not known yet; the model
+must clip y at the measured swing and show it. Read over the start as well
+(120 to 1400 ns), the same target gave 261 and 444 mV per side on this
+revision's amplifier, and 245 and 404 mV before OTA1's output sink was
+widened.
 
 Drawn blocks
 ------------
@@ -310,19 +329,21 @@ its own row on the extracted netlist (capacitance only).
      - tap source resistance 2.04 kohm at ss_hot (2.6 kohm)
      - none yet
    * - Channel
-     - about 155 x 121 um, common-centroid StrongARM input quads
-     - comparator thresholds within 2.50 % of their tap differences at
-       ss_hot (5 %)
+     - 19,353 um2, common-centroid StrongARM input quads of 8/0.4 um
+     - comparator thresholds within 1.25 % of the inner tap difference, found
+       in 0.5 mV steps at two pointers, and the slowest decision 0.591 ns at
+       5.25 mV either side of each trip point, at ss_hot (5 %, 1.1 ns)
      - a swapped tap in the switch matrix, caught by LVS
 
-The channel's own row feeds the ladder at its ss_hot operating point from an
+The channel's own rows feed the ladder at its ss_hot operating point from an
 ideal 200 uA source, because a configuration of kind analog takes drawn blocks
 only; the same thresholds with the real bias block are judged on the
-extracted channel in ``signoff/blocks.toml`` (2.52 % at ss_hot). The first
-drawn channel read 2.99 LSB in the reference bench, because coupled tracks
-made its comparators slow and offset; shields, spacing and trimmed outputs
-brought the trip points within 0.75 mV of the schematic's. Its comparators
-still decide in 0.7 to 1.05 ns at the bench's 5 % overdrive.
+extracted channel in ``signoff/blocks.toml``. The first drawn channel read
+2.99 LSB in the reference bench, because coupled tracks made its comparators
+slow and offset; shields, spacing and trimmed outputs brought the trip points
+within 0.75 mV of the schematic's. The redrawn channel carries the longer
+input pairs that bring the comparator offset within its budget, and its
+output trims were derived again from the extracted thresholds.
 
 .. image:: ladder.png
 .. image:: channel.png
@@ -331,11 +352,12 @@ Known limitations
 -----------------
 
 The DAC full scale tracks R_in within 0.5 % at tt only, and spreads with a
-sigma of 1.67 % in mismatch. The comparator offset sigma is 11.5 mV against
-its 10 mV budget. The drawn channel's comparators decide too slowly at small
-overdrive for the select latch's window, so the DC runs count pointer rotation
-errors at ss_hot, ss_cold and ff_cold and the reference figure is withheld. At the
-crossed corners ff_slowrc_hot and ss_cold_high the bias block's V-to-I loop
-leaves regulation (see the README). Each DAC edge follows its comparator's
-decision time, which the model must assess once it is built. These items are
+sigma of 1.67 % in mismatch. The reference error at ss_hot and ss_cold sits
+within 0.01 LSB of its limit once the NOR latch's delay is counted, because a
+comparator at 5 % overdrive and its latch take up to 1.3 ns (ss_hot) and
+1.6 ns (ss_cold) to settle a code line, against the plan's 0.5 ns. Each DAC
+edge follows that decision time, which the model must assess once it is
+built. At ff_cold V2 swings beyond OTA2's linear range with a -3 dBFS sine.
+At the crossed corners the OTA tail headroom reads 34 mV at ss_fastrc_cold
+and the thresholds 6.9 % at ff_slowrc_hot (see the README). These items are
 on the pending list.

@@ -37,41 +37,39 @@ built yet. The ladder and one quantizer channel are drawn, and every bench
 that contains them simulates their extraction (capacitance only) inside
 schematic transistors of the other blocks.
 
-The DC, start-up, power-down and reference figures come from `signoff sim`
-runs of this revision with the extracted channel and ladder; the stability
-and bias figures, which do not depend on the channel, from one `make test`
-run of the same revision on the work tree. All use
-`reltol=1e-3 method=gear xtrtol=3`. A figure with a corner is the worst over
-the corners that its row names.
+All figures in this table come from one clean-clone `bash .ci/run` of this
+revision, with `reltol=1e-3 method=gear xtrtol=3`. A figure with a corner is
+the worst over the corners that its row names.
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
-| function_typical | 2 % FS | 1.67 % (mean codes 1.031, 2.000, 2.953 against 1.013, 2, 2.987 from the pins) | tt | met |
-| dc_transfer | 2 % FS | 1.67 % at tt; 0.28 % ss_hot, 1.47 % ss_cold, 0.90 % ff_hot, 0.78 % ff_cold | all five | met |
-| rotation errors in the DC runs | 0 | 17 at ss_hot, 18 at ss_cold, 5 at ff_cold, 0 at tt and ff_hot | all five | listed, pending |
-| power | 13 mW | 5.64 mW | tt | met |
-| reference_settling | 0.25 LSB | withheld: 0.121 LSB with the pointers timed from the first edge, but a later decision came 0.37 ns slower | ss_hot | not met, pending |
-| startup_bias | 5 % | 0.038 % | ss_cold | met |
+| function_typical | 2 % FS | 0.89 % (mean codes 1.016, 2.000, 2.969 against 1.013, 2, 2.987 from the pins) | tt | met |
+| dc_transfer | 2 % FS | 1.68 % at ff_hot; 0.50 % ss_hot, 0.69 % ss_cold, 0.91 % ff_cold | all five | met |
+| rotation errors in the DC runs | 0 | 1 at ff_cold, 0 at the other four | all five | listed, pending |
+| power | 13 mW | 5.75 mW | tt | met |
+| reference_settling | 0.25 LSB | 0.242 LSB, extracted channel and ladder | ss_hot | met |
+| startup_bias | 5 % | 0.044 % | ss_cold | met |
 | startup_codes | 0 end codes | 0 | ss_cold | met |
 | powerdown_current | 5 uA | 0.93 uA, the logic's select lines included | ff_hot | met |
-| ota1_stability, ota2_stability | 45 deg | 65.3 and 95.4 deg | all five | met |
-| cmfb1_stability, cmfb2_stability | 45 deg | 59.0 and 63.4 deg | all five | met |
-| bias_stability | 45 deg | 56.5 deg | all five | met |
-| bias_startup | 5 % | 1.56 % | all five | met |
+| ota1_stability, ota2_stability | 45 deg | 57.3 and 96.5 deg | all five | met |
+| cmfb1_stability, cmfb2_stability | 45 deg | 60.1 and 64.2 deg | all five | met |
+| bias_stability | 45 deg | 55.3 deg | all five | met |
+| bias_startup | 5 % | 1.95 % | all five | met |
+| bias_regulation (own row) | 5 mV | 3.25 mV | all five | met |
 | logic_reset | 0 unknown outputs | 0 | Icarus | met |
 | model_agreement, model_sndr, model_sfdr | | | | model not built, pending |
 | logic_bench and the flow's timing rows | | | | not built, pending |
 
-Power in the DC runs is 3.68 mW at ss_hot, 4.77 mW at ss_cold, 6.50 mW at
-ff_hot and 8.55 mW at ff_cold. With the schematic channel the same runs read
-1.67 % at tt and 1.68 % at ff_hot, with one rotation error at ff_cold. The
-comparators of the extracted channel decide in 0.7 to 1.05 ns at small
-overdrive, against the plan's 0.5 ns, so the pointer for the next channel can
-arrive after its select latch has closed; that is behind both the withheld
-reference figure and the rotation errors. Thermal noise is not simulated in any of these
-runs. The block rows of `signoff/blocks.toml` and the drawn blocks' own rows
-are in `doc/datasheet.rst`. Rows that are not met yet, and parts not built yet,
-are listed in `signoff/pending`, which CI prints.
+Power in the DC runs is 3.76 mW at ss_hot, 4.84 mW at ss_cold, 6.65 mW at
+ff_hot and 8.69 mW at ff_cold. The reference figure counts each decision
+where the NOR latch's code line holds it, and the select lines move 1.5 ns of
+logic after the slowest one; a comparator at 5 % overdrive and its latch take
+up to 1.29 ns there, so the figure sits 0.008 LSB under its limit
+(0.241 LSB at ss_cold in `signoff/blocks.toml`). Thermal noise is not
+simulated in any of these runs. The block rows of `signoff/blocks.toml` and
+the drawn blocks' own rows are in `doc/datasheet.rst`. Rows that are not met
+yet, and parts not built yet, are listed in `signoff/pending`, which CI
+prints.
 
 ### Crossed corners
 
