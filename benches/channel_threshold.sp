@@ -134,10 +134,11 @@ set offset_mv = $&offset_mv
 set inrange = $&inrange
 set timed = $&timed
 
-* The select lines must reach the other channel's latch before its enable
-* falls. With the enable about 2.9 ns after the sampling edge at ss_hot, the
-* logic's 1.5 ns and the latch and drivers' 0.3 ns leave 1.1 ns for the
-* decision, read from the clock pin to the latch input at half supply.
+* The decision limit keeps the reference error in budget at ss_hot. After a
+* decision the NOR latch (up to 0.5 ns), the logic (1.5 ns) and the select
+* latch and drivers (0.3 ns) move the select lines, and the references then
+* need about 1.1 ns to settle before the next sampling edge. The decision is
+* read from the clock pin to the latch input at half supply.
 * Time the steps 5.25 mV above and below each trip point, the nearest to
 * 5 mV, on the raw run. The wrong output never crosses in time.
 setplot tran1
