@@ -342,3 +342,19 @@ Time step too small at a comparator's balance point
    comparator regenerated from within a few tenths of a millivolt of balance,
    naming a quiet node. The circuit is not at fault; reltol 5e-4 in those two
    decks runs every case.
+
+Thresholds compressed at a crossed corner by the new comparator
+   With the 8/0.4 um input pairs and the kickback-cancelling devices, the
+   extracted channel trips 3 to 4 mV inside the taps at ff_slowrc_hot, 6.9 %
+   of the inner threshold against 5 %; the smaller pairs had stayed within
+   3.5 % at every crossing. The cancellation is sized at the five corners and
+   leaves a residual kick where the ladder step is smallest. Not mended; it is
+   on the pending list.
+
+Bias block idle after an operating point with power-down low
+   A trial of the DC deck at ss_hot that held PD low from the start, to skip
+   the wake-up, gave only codes 0 and 4 for 400 ns and 3.6 mW, as if the bias
+   block had settled at an operating point without current and its start-up
+   had not pulled it out. This ran on the bias block before its start-up was
+   changed and was not traced or repeated; the decks keep their power-down
+   release.
