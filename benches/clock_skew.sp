@@ -53,7 +53,7 @@ rload vsw 0 1k
 .control
 set num_threads=1
 save clk cka ckb lea leb vsw vdd clk_logic vdd#branch
-tran 2p 43n 0 5p
+tran 2p 43n 0 10p
 let half = 0.5*v(vdd)[0]
 
 * Time each channel clock against its own clock edge

@@ -4,7 +4,7 @@
 package require Tcl 8.6
 
 namespace eval dc_codes {
-    variable settle 16
+    variable settle 32
     variable measured 64
     variable before 0.3e-9
 }
@@ -120,24 +120,23 @@ proc dc_codes::run_start {pattern} {
     return -1
 }
 
-# decisions whose units do not start at the previous pointer plus code
+# decisions whose units do not start where the previous decision's units ended
+# A stale select in one channel breaks the rotation twice, into and out of
+# the wrong run, and a jump of the pointer once.
 proc dc_codes::rotation_errors {patterns} {
     set errors 0
     set pointer -1
     foreach pattern $patterns {
         set count [popcount $pattern]
-        set start -1
-        if {$count > 0 && $count < 4} {
-            set start [run_start $pattern]
-            if {$start < 0 || ($pointer >= 0 && $start != $pointer)} { incr errors }
+        if {$count == 0 || $count == 4} continue
+        set start [run_start $pattern]
+        if {$start < 0} {
+            incr errors
+            set pointer -1
+            continue
         }
-
-        # follow the logic, which advances by the count alone
-        if {$pointer >= 0} {
-            set pointer [expr {($pointer + $count) % 4}]
-        } elseif {$start >= 0} {
-            set pointer [expr {($start + $count) % 4}]
-        }
+        if {$pointer >= 0 && $start != $pointer} { incr errors }
+        set pointer [expr {($start + $count) % 4}]
     }
     return $errors
 }

@@ -52,33 +52,33 @@ save vp0#branch vn0#branch vp1#branch vn1#branch vp2#branch vn2#branch vp3#branc
 save vip#branch vin#branch vgp#branch vgn#branch vinp vinn vgp vgn v2p v2n vref tap0 tap3 vcm1
 save xbias.x
 save @n.xbias.xm5.nsg13_lv_pmos[ids]
-tran 1n 3u 0 2n
+tran 1n 2u 0 2n
 
 * Average every quantity over the settled window
-meas tran p0 avg vp0#branch from=2.6u to=2.95u
-meas tran n0 avg vn0#branch from=2.6u to=2.95u
-meas tran p1 avg vp1#branch from=2.6u to=2.95u
-meas tran n1 avg vn1#branch from=2.6u to=2.95u
-meas tran p2 avg vp2#branch from=2.6u to=2.95u
-meas tran n2 avg vn2#branch from=2.6u to=2.95u
-meas tran p3 avg vp3#branch from=2.6u to=2.95u
-meas tran n3 avg vn3#branch from=2.6u to=2.95u
-meas tran iip avg vip#branch from=2.6u to=2.95u
-meas tran iin avg vin#branch from=2.6u to=2.95u
-meas tran igp avg vgp#branch from=2.6u to=2.95u
-meas tran ign avg vgn#branch from=2.6u to=2.95u
-meas tran vinp avg v(vinp) from=2.6u to=2.95u
-meas tran vinn avg v(vinn) from=2.6u to=2.95u
-meas tran vgp avg v(vgp) from=2.6u to=2.95u
-meas tran vgn avg v(vgn) from=2.6u to=2.95u
-meas tran v2p avg v(v2p) from=2.6u to=2.95u
-meas tran v2n avg v(v2n) from=2.6u to=2.95u
-meas tran vr avg v(vref) from=2.6u to=2.95u
-meas tran t0 avg v(tap0) from=2.6u to=2.95u
-meas tran t3 avg v(tap3) from=2.6u to=2.95u
-meas tran vx avg v(xbias.x) from=2.6u to=2.95u
-meas tran vcm avg v(vcm1) from=2.6u to=2.95u
-meas tran ia avg @n.xbias.xm5.nsg13_lv_pmos[ids] from=2.6u to=2.95u
+meas tran p0 avg vp0#branch from=1.6u to=1.95u
+meas tran n0 avg vn0#branch from=1.6u to=1.95u
+meas tran p1 avg vp1#branch from=1.6u to=1.95u
+meas tran n1 avg vn1#branch from=1.6u to=1.95u
+meas tran p2 avg vp2#branch from=1.6u to=1.95u
+meas tran n2 avg vn2#branch from=1.6u to=1.95u
+meas tran p3 avg vp3#branch from=1.6u to=1.95u
+meas tran n3 avg vn3#branch from=1.6u to=1.95u
+meas tran iip avg vip#branch from=1.6u to=1.95u
+meas tran iin avg vin#branch from=1.6u to=1.95u
+meas tran igp avg vgp#branch from=1.6u to=1.95u
+meas tran ign avg vgn#branch from=1.6u to=1.95u
+meas tran vinp avg v(vinp) from=1.6u to=1.95u
+meas tran vinn avg v(vinn) from=1.6u to=1.95u
+meas tran vgp avg v(vgp) from=1.6u to=1.95u
+meas tran vgn avg v(vgn) from=1.6u to=1.95u
+meas tran v2p avg v(v2p) from=1.6u to=1.95u
+meas tran v2n avg v(v2n) from=1.6u to=1.95u
+meas tran vr avg v(vref) from=1.6u to=1.95u
+meas tran t0 avg v(tap0) from=1.6u to=1.95u
+meas tran t3 avg v(tap3) from=1.6u to=1.95u
+meas tran vx avg v(xbias.x) from=1.6u to=1.95u
+meas tran vcm avg v(vcm1) from=1.6u to=1.95u
+meas tran ia avg @n.xbias.xm5.nsg13_lv_pmos[ids] from=1.6u to=1.95u
 
 * Read the source and sink of each unit, signed so that both are positive
 let source_ua = 1e6*(p0 + p1 + n2 + n3)/4

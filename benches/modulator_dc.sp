@@ -15,13 +15,11 @@ vref_source vref_source 0 0.3
 rref vref_source vref 1k
 cref vref 0 100n
 
-* inputs, -0.5, 0 and +0.5 of full scale
-* The first input is there from the start, because the DAC bias takes over
-* 100 ns to settle after power-down release and a step before that overloads
-* the loop. At ss_hot the first codes come about 360 ns after the release,
-* so the first window opens at 420 ns.
-vinp inp_source 0 pwl(0 0.25 740n 0.25 741n 0.40 1140n 0.40 1141n 0.55)
-vinn inn_source 0 pwl(0 0.55 740n 0.55 741n 0.40 1140n 0.40 1141n 0.25)
+* inputs, 0, -0.5 and +0.5 of full scale
+* The zero input comes first, because the DAC bias takes over 100 ns to settle
+* after power-down release and any other input overloads the loop until then.
+vinp inp_source 0 pwl(0 0.40 580n 0.40 581n 0.25 1060n 0.25 1061n 0.55)
+vinn inn_source 0 pwl(0 0.40 580n 0.40 581n 0.55 1060n 0.55 1061n 0.25)
 rinp inp_source inp 100
 rinn inn_source inn 100
 
@@ -41,7 +39,7 @@ tran 0.1n 1542n
 
 * supply power over the measured part
 let supply_power = -v(vdd) * i(vdd)
-meas tran average_power avg supply_power from=420n to=1540n
+meas tran average_power avg supply_power from=260n to=1540n
 let power_mw = average_power * 1e3
 print power_mw
 

@@ -34,7 +34,7 @@ save v(clk) v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3)
 save @n.xdut.xbias.xm20.nsg13_lv_nmos[ids] @n.xdut.xbias.xm21.nsg13_lv_nmos[ids]
 save @n.xdut.xbias.xm24.nsg13_lv_pmos[ids]
 save @n.xdut.xdac0.xm1.nsg13_lv_pmos[ids] @n.xdut.xdac0.xm4.nsg13_lv_nmos[ids]
-tran 0.1n 1000n
+tran 0.1n 860n
 
 * bias currents 0.5 us after release against their final values
 let ota1_bias = abs(@n.xdut.xbias.xm20.nsg13_lv_nmos[ids])
@@ -45,7 +45,7 @@ let dac_sink = abs(@n.xdut.xdac0.xm4.nsg13_lv_nmos[ids])
 let worst = 0
 foreach current ota1_bias ota2_bias ladder_bias dac_source dac_sink
   meas tran early avg $current from=515n to=525n
-  meas tran final avg $current from=900n to=1000n
+  meas tran final avg $current from=760n to=860n
   let error = abs(early / final - 1) * 100
   echo "$current error $&error %"
   if error > worst

@@ -209,9 +209,13 @@ findings carry on the numbering above.
    * - RF20
      - One DC run took 75 to 90 minutes a corner and CI 95 minutes on 8 cores.
      - blocks CI on a small machine
-     - ``reltol=1e-3 method=gear xtrtol=3`` for every configuration. With
-       ``xtrtol=7`` the DC deck stopped at ff_hot 26 ns after PD release and
-       the start-up deck at ss_cold, both with 'timestep too small'.
+     - ``reltol=1e-3 method=gear xtrtol=3`` for the block configurations.
+       The whole-circuit configuration adds KLU and keeps ngspice's usual
+       ``trtol`` of 7 with ``xtrtol=7``. On the circuit with RF21 mended the
+       DC deck converged with them at all five corners and the start-up deck
+       at ss_cold, and the DC deck's first 500 ns at tt took 272 s against
+       526 s. On the first cut, ``xtrtol=7`` had stopped the DC deck at
+       ff_hot and the start-up deck at ss_cold with 'timestep too small'.
      - bench times printed by ``make test``
    * - RF21
      - The select latches had no reset, so an operating point could come up
@@ -226,9 +230,9 @@ findings carry on the numbering above.
        that a comparator undecided by the next edge would leave in its latch.
      - costs margin, and matters to the model
      - The DC decks count rotation errors; the model's comparator keeps its
-       latch when its decision time exceeds the window. With the later latch
-       enables the DC runs count 0 errors at ss_hot and ss_cold and 1 at
-       ff_cold.
+       latch when its decision time exceeds the window. The bubbles at
+       ff_cold came from two select lines high at once in the co-simulated
+       logic, not from the comparators; that is not mended yet.
      - ``modulator_dc`` rotation errors; model (not yet run)
    * - RF23
      - SFDR read against the largest other line in the band would read about

@@ -116,8 +116,11 @@ Loop overloaded by a step during start-up
    24 clocks. The DAC bias lines charge over 1.7 to 2.8 pF of mirror gates and
    took more than 100 ns to settle, so the DAC could not balance the input and
    both integrators saturated. The DC bench now applies its first input from
-   the start. At ss_hot the first codes come about 360 ns after the release, so
-   its first window opens at 420 ns.
+   the start. At ss_hot the first codes came about 360 ns after the release, so
+   its first window opened at 420 ns. The deck now starts at zero input, where
+   the DAC units cancel whatever their current, and the loop holds code 2
+   from about 100 ns after the release at ss_hot, so the first window opens
+   at 260 ns and the deck ends at 1542 ns.
 
 DC gain short by about 4 %
    The first whole-modulator runs read mean codes of 1.031 and 2.953 at -0.5 and
@@ -358,3 +361,25 @@ Bias block idle after an operating point with power-down low
    had not pulled it out. This ran on the bias block before its start-up was
    changed and was not traced or repeated; the decks keep their power-down
    release.
+
+Two select lines high in co-simulation
+   The DC runs at ff_cold counted rotation errors, always the pattern 1010.
+   A rerun that saved the comparator outputs showed every comparator deciding
+   in time, against references from two select rows at once: SEL0 and SEL2
+   were both high for 4.5 ns. The pointer's select outputs are combinational
+   from the code lines, so they step through partial counts while the four
+   NOR latches settle a few tens of picoseconds apart, and after those steps
+   the co-simulated logic left a stale select line high until the next
+   decision. A small deck with the same steps through d_cosim and the output
+   bridges gave the right final value, so the stale line was not reproduced
+   outside the whole circuit. Moving the 1.5 ns delay into the co-simulation
+   wrapper as an inertial assignment removed the errors at ff_cold up to
+   930 ns, but the Icarus shim then ran ahead of ngspice after rejected time
+   steps ('time reversal') at tt and ss_cold, so it was taken out. Not
+   mended; on the pending list.
+
+DC deck measured after 16 settling clocks
+   To save simulation time the DC deck was shortened to 16 settling clocks
+   after each step, while the DC transfer rows ask for 32. The deck is back to
+   32 clocks after each step and after the first label at 100 ns, 80 ns after
+   power-down release.

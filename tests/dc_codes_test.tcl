@@ -65,7 +65,7 @@ test exact-codes {three windows at their ideal codes give zero error} -body {
 
 test half-code-low {a mean of 0.75 against 1 is -12.5 % of full scale} -body {
     set window [concat [repeat_code 1 48] [repeat_code 0 16]]
-    set codes [concat [repeat_code 0 4] [repeat_code 1 16] $window [repeat_code 1 20]]
+    set codes [concat [repeat_code 0 4] [repeat_code 1 32] $window [repeat_code 1 20]]
     write_codes $data [rotating $codes]
     set f [dc_codes::figures $data {20n:1}]
     list [dict get $f mean_code_1] [dict get $f error_code1_pct] [dict get $f error_pct]
@@ -73,42 +73,51 @@ test half-code-low {a mean of 0.75 against 1 is -12.5 % of full scale} -body {
 
 test high-sign {a mean of 2.5 against 2 is +25 % of full scale} -body {
     set window [concat [repeat_code 3 32] [repeat_code 2 32]]
-    set codes [concat [repeat_code 0 4] [repeat_code 2 16] $window [repeat_code 2 20]]
+    set codes [concat [repeat_code 0 4] [repeat_code 2 32] $window [repeat_code 2 20]]
     write_codes $data [rotating $codes]
     dict get [dc_codes::figures $data {20n:2}] error_code2_pct
 } -result {25.0000}
 
 test worst-either-order {the worst window is found in both orders} -body {
-    set low [concat [repeat_code 1 16] [repeat_code 1 60] [repeat_code 0 4] [repeat_code 1 10]]
-    set high [concat [repeat_code 2 16] [repeat_code 2 62] [repeat_code 3 2] [repeat_code 2 10]]
+    set low [concat [repeat_code 1 32] [repeat_code 1 60] [repeat_code 0 4] [repeat_code 1 10]]
+    set high [concat [repeat_code 2 32] [repeat_code 2 62] [repeat_code 3 2] [repeat_code 2 10]]
     set first [concat [repeat_code 0 4] $low $high]
     set second [concat [repeat_code 0 4] $high $low]
     write_codes $data [rotating $first]
-    set a [dict get [dc_codes::figures $data {20n:1 470n:2}] error_pct]
+    set a [dict get [dc_codes::figures $data {20n:1 560n:2}] error_pct]
     write_codes $data [rotating $second]
-    set b [dict get [dc_codes::figures $data {20n:2 470n:1}] error_pct]
+    set b [dict get [dc_codes::figures $data {20n:2 560n:1}] error_pct]
     list $a $b
 } -result {3.1250 3.1250}
 
-test settling-skipped {codes in the 16 settling clocks do not count} -body {
-    set codes [concat [repeat_code 0 4] [repeat_code 4 16] [repeat_code 2 70]]
+test settling-skipped {codes in the 32 settling clocks do not count} -body {
+    set codes [concat [repeat_code 0 4] [repeat_code 4 32] [repeat_code 2 70]]
     write_codes $data [rotating $codes]
     dict get [dc_codes::figures $data {20n:2}] error_pct
 } -result {0.0000}
 
 test sampled-before-edge {each code is the pattern held before the edge} -body {
-    set codes [concat [repeat_code 0 4] [repeat_code 1 16] [repeat_code 2 63] [repeat_code 4 10]]
+    set codes [concat [repeat_code 0 4] [repeat_code 1 32] [repeat_code 2 63] [repeat_code 4 10]]
     write_codes $data [rotating $codes]
     dict get [dc_codes::figures $data {20n:2}] mean_code_2
 } -result {2.03125}
 
-test rotation-error {each run that starts at the wrong unit counts once} -body {
+test rotation-error {a run away from the previous end counts, and so does the next} -body {
     set patterns [rotating [concat [repeat_code 0 4] [repeat_code 1 50]]]
     lset patterns 30 {0 0 0 1}
     lset patterns 41 {0 0 1 0}
     write_codes $data $patterns
     dc_codes::rotation_errors [lmap item [dc_codes::patterns {*}[dc_codes::read_table $data]] {lindex $item 1}]
-} -result {2}
+} -result {4}
+
+test pointer-jump {a jump of the pointer counts once} -body {
+    set patterns [concat [rotating [repeat_code 2 10] 0] [rotating [repeat_code 2 10] 1]]
+    dc_codes::rotation_errors $patterns
+} -result {1}
+
+test full-and-empty {codes 0 and 4 leave the rotation where it was} -body {
+    dc_codes::rotation_errors [rotating {1 0 4 1 4 0 3 1}]
+} -result {0}
 
 test broken-run {a pattern that is no cyclic run counts} -body {
     dc_codes::rotation_errors {{1 0 0 0} {0 1 0 1} {0 0 0 1}}
