@@ -190,11 +190,14 @@ proc dc_codes::figures {path steps {full_scale ""}} {
     }
     lassign [read_table $path] names rows
     set timed [patterns $names $rows]
+    # count rotation errors from the first measured clock on
+    variable settle
     set first [number [lindex [split [lindex $steps 0] :] 0]]
     set after_first {}
     foreach item $timed {
         if {[lindex $item 0] > $first} { lappend after_first [lindex $item 1] }
     }
+    set after_first [lrange $after_first $settle end]
     set figures [dict create]
     set worst 0.0
     foreach step $steps {

@@ -18,8 +18,11 @@ cref vref 0 100n
 * inputs, 0, -0.5 and +0.5 of full scale
 * The zero input comes first, because the DAC bias takes over 100 ns to settle
 * after power-down release and any other input overloads the loop until then.
-vinp inp_source 0 pwl(0 0.40 580n 0.40 581n 0.25 1060n 0.25 1061n 0.55)
-vinn inn_source 0 pwl(0 0.40 580n 0.40 581n 0.55 1060n 0.55 1061n 0.25)
+* A 5 mV input until 80 ns keeps the comparators off an exact balance while
+* the ladder current is still zero, where the deck stopped at ff_hot with
+* 'timestep too small'.
+vinp inp_source 0 pwl(0 0.4025 80n 0.4025 80.05n 0.40 580n 0.40 581n 0.25 1060n 0.25 1061n 0.55)
+vinn inn_source 0 pwl(0 0.3975 80n 0.3975 80.05n 0.40 580n 0.40 581n 0.55 1060n 0.55 1061n 0.25)
 rinp inp_source inp 100
 rinn inn_source inn 100
 

@@ -383,3 +383,13 @@ DC deck measured after 16 settling clocks
    after each step, while the DC transfer rows ask for 32. The deck is back to
    32 clocks after each step and after the first label at 100 ns, 80 ns after
    power-down release.
+
+DC deck stopped at an exact balance
+   With the zero input first, the DC deck stopped at ff_hot 11 ns after
+   power-down release with 'timestep too small' at a comparator's clock node.
+   The ladder current was still zero, so every comparator saw equal references
+   and an input of exactly zero, a balance that no real comparator meets. A
+   5 mV input until 80 ns breaks the tie, and the deck then ran at every
+   corner. Rotation errors are counted from the first measured clock, because
+   the decisions made while the ladder current rises broke the rotation once
+   or twice at ss_hot and ss_cold.

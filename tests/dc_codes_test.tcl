@@ -115,6 +115,14 @@ test pointer-jump {a jump of the pointer counts once} -body {
     dc_codes::rotation_errors $patterns
 } -result {1}
 
+test settling-rotation {breaks in the settling clocks do not count, breaks in a window do} -body {
+    set patterns [rotating [concat [repeat_code 0 4] [repeat_code 1 100]]]
+    lset patterns 10 {0 0 0 1}
+    lset patterns 60 {0 0 1 0}
+    write_codes $data $patterns
+    dict get [dc_codes::figures $data {20n:1}] rotation_errors
+} -result {2}
+
 test full-and-empty {codes 0 and 4 leave the rotation where it was} -body {
     dc_codes::rotation_errors [rotating {1 0 4 1 4 0 3 1}]
 } -result {0}
