@@ -166,10 +166,10 @@ clean-clone CI run reads the last line as -0.48 % at tt, -1.73 % at ss_hot,
 -3.77 % at ss_cold, +1.63 % at ff_hot and +0.69 % at ff_cold; the other terms
 were not tabulated again. The DAC mirrors copy at drain voltages up to 0.15 V
 away from their diodes, which leaves full scale within 0.5 % of its design
-value at tt only. The measured mean codes of the same CI run sit within one
-code in 64 of what these terms predict at tt (1.016 and 2.969 against 1.013
-and 2.987 from the pins), the resolution of a 64-clock mean near a quantizer
-level.
+value at tt only. In the present revision's CI run the measured mean codes
+at tt sit within one code in 64 of what these terms predict (1.016 and 2.984
+against 1.013 and 2.987 from the pins), the resolution of a 64-clock mean near
+a quantizer level.
 
 Results
 -------
@@ -186,20 +186,20 @@ several.
      - Figure
      - Limit
      - Where
-   * - DC transfer error, -0.5, 0, +0.5 of full scale
-     - 0.89 % of full scale
+   * - DC transfer error, 0, -0.5, +0.5 of full scale
+     - 0.11 % of full scale
      - 2 %
      - tt
    * - DC transfer error over the corners
-     - 0.50 % (ss_hot) to 1.68 % (ff_hot)
+     - 0.11 % (tt) to 1.44 % (ff_cold)
      - 2 %
      - all five
    * - Pointer rotation errors in the DC runs
-     - 1 (ff_cold), 0 (tt, ss_hot, ss_cold, ff_hot)
+     - 3 (ff_cold), 0 (tt, ss_hot, ss_cold, ff_hot)
      - 0
      - not met
    * - Supply power at 200 MS/s
-     - 5.75 mW
+     - 5.73 mW
      - 13 mW
      - tt
    * - Power-down current, clock stopped, logic pins included
@@ -211,7 +211,7 @@ several.
      - 0.25 LSB
      - ss_hot
    * - Bias currents 0.5 us after power-down release
-     - 0.044 % from final
+     - 0.046 % from final
      - 5 %
      - ss_cold
    * - Bias start and regulation, V(R_ref) against VREF
@@ -263,7 +263,7 @@ several.
      - 10 mV
      - tt
    * - CKA against CKB skew
-     - 0.46 ps
+     - 0.47 ps
      - 10 ps
      - ff_hot
    * - Select-latch enable low before its own channel samples
@@ -271,7 +271,7 @@ several.
      - 1 ns
      - ss_hot
    * - Drop across the power-down header
-     - 15.7 mV
+     - 15.6 mV
      - 20 mV
      - ff_hot
    * - DAC unit current, spread of one unit against four (sigma, 30 samples)
@@ -358,6 +358,9 @@ comparator at 5 % overdrive and its latch take up to 1.3 ns (ss_hot) and
 1.6 ns (ss_cold) to settle a code line, against the plan's 0.5 ns. Each DAC
 edge follows that decision time, which the model must assess once it is
 built. At ff_cold V2 swings beyond OTA2's linear range with a -3 dBFS sine.
-At the crossed corners the OTA tail headroom reads 34 mV at ss_fastrc_cold
+The DC run at ff_cold counts three rotation errors. The ones traced in an
+earlier run at ff_cold came from a select line that the co-simulated pointer
+left high after its outputs stepped through partial counts; these three were
+not traced. At the crossed corners the OTA tail headroom reads 34 mV at ss_fastrc_cold
 and the thresholds 6.9 % at ff_slowrc_hot (see the README). These items are
 on the pending list.

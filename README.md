@@ -38,17 +38,20 @@ that contains them simulates their extraction (capacitance only) inside
 schematic transistors of the other blocks.
 
 All figures in this table come from one clean-clone `bash .ci/run` of this
-revision, with `reltol=1e-3 method=gear xtrtol=3`. A figure with a corner is
-the worst over the corners that its row names.
+revision, with `reltol=1e-3 method=gear xtrtol=7 klu` for the whole circuit
+(`signoff/tourdwa.toml`) and `reltol=1e-3 method=gear xtrtol=3` for the block
+configurations. A figure with a corner is the worst over the corners that its
+row names. That run took 19.6 minutes on 8 cores, and its bench times add up
+to 121 minutes (fault reruns included).
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
-| function_typical | 2 % FS | 0.89 % (mean codes 1.016, 2.000, 2.969 against 1.013, 2, 2.987 from the pins) | tt | met |
-| dc_transfer | 2 % FS | 1.68 % at ff_hot; 0.50 % ss_hot, 0.69 % ss_cold, 0.91 % ff_cold | all five | met |
-| rotation errors in the DC runs | 0 | 1 at ff_cold, 0 at the other four | all five | listed, pending |
-| power | 13 mW | 5.75 mW | tt | met |
+| function_typical | 2 % FS | 0.11 % (mean codes 2.000, 1.016, 2.984 against 2, 1.013, 2.987 from the pins) | tt | met |
+| dc_transfer | 2 % FS | 1.44 % at ff_cold; 1.06 % ss_hot, 0.69 % ss_cold, 0.90 % ff_hot | all five | met |
+| rotation errors in the DC runs | 0 | 3 at ff_cold, 0 at the other four | all five | listed, pending |
+| power | 13 mW | 5.73 mW | tt | met |
 | reference_settling | 0.25 LSB | 0.242 LSB, extracted channel and ladder | ss_hot | met |
-| startup_bias | 5 % | 0.044 % | ss_cold | met |
+| startup_bias | 5 % | 0.046 % | ss_cold | met |
 | startup_codes | 0 end codes | 0 | ss_cold | met |
 | powerdown_current | 5 uA | 0.93 uA, the logic's select lines included | ff_hot | met |
 | ota1_stability, ota2_stability | 45 deg | 57.3 and 96.5 deg | all five | met |
@@ -60,8 +63,14 @@ the worst over the corners that its row names.
 | model_agreement, model_sndr, model_sfdr | | | | model not built, pending |
 | logic_bench and the flow's timing rows | | | | not built, pending |
 
-Power in the DC runs is 3.76 mW at ss_hot, 4.84 mW at ss_cold, 6.65 mW at
-ff_hot and 8.69 mW at ff_cold. The reference figure counts each decision
+The DC deck takes the inputs in the order 0, -0.5 and +0.5 of full scale,
+each for 32 settling clocks and 64 measured ones, so that the DAC units cancel
+while their bias settles after power-down release. Power in the DC runs is
+3.75 mW at ss_hot, 4.83 mW at ss_cold, 6.64 mW at ff_hot and 8.68 mW at
+ff_cold. The rotation errors that were traced in an earlier run at ff_cold
+came from a select line that the co-simulated logic left high after its
+outputs stepped through partial counts, not from the comparators (see
+`doc/failures.rst`); the three of this run were not traced. The reference figure counts each decision
 where the NOR latch's code line holds it, and the select lines move 1.5 ns of
 logic after the slowest one; a comparator at 5 % overdrive and its latch take
 up to 1.29 ns there, so the figure sits 0.008 LSB under its limit
@@ -74,7 +83,8 @@ prints.
 ### Crossed corners
 
 Each block's shortest bench was run once at four crossings that the
-specification's ranges allow, with `make crossed` on this revision (schematic
+specification's ranges allow, with `make crossed` on this revision's circuits,
+before the clock generator's deck took its 10 ps step limit (schematic
 transistors, with the extracted ladder and channel where a bench holds them).
 These corners are not part of the five of the specification. The cases that
 missed before and are mended now run in CI as rows of `signoff/blocks.toml`
