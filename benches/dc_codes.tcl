@@ -121,8 +121,8 @@ proc dc_codes::run_start {pattern} {
 }
 
 # decisions whose units do not start where the previous decision's units ended
-# A stale select in one channel breaks the rotation twice, into and out of
-# the wrong run, and a jump of the pointer once.
+# A run in the wrong place counts twice, into and out of it, a pattern that is
+# no run once, and a jump of the pointer once.
 proc dc_codes::rotation_errors {patterns} {
     set errors 0
     set pointer -1
@@ -130,9 +130,11 @@ proc dc_codes::rotation_errors {patterns} {
         set count [popcount $pattern]
         if {$count == 0 || $count == 4} continue
         set start [run_start $pattern]
+
+        # follow the logic, which advances by the count alone, past a broken run
         if {$start < 0} {
             incr errors
-            set pointer -1
+            if {$pointer >= 0} { set pointer [expr {($pointer + $count) % 4}] }
             continue
         }
         if {$pointer >= 0 && $start != $pointer} { incr errors }
@@ -188,10 +190,11 @@ proc dc_codes::figures {path steps {full_scale ""}} {
     if {$full_scale ne "" && (![string is double -strict $full_scale] || $full_scale <= 0)} {
         error "'$full_scale' is no full scale"
     }
+    variable settle
     lassign [read_table $path] names rows
     set timed [patterns $names $rows]
+
     # count rotation errors from the first measured clock on
-    variable settle
     set first [number [lindex [split [lindex $steps 0] :] 0]]
     set after_first {}
     foreach item $timed {

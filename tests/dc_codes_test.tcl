@@ -131,6 +131,10 @@ test broken-run {a pattern that is no cyclic run counts} -body {
     dc_codes::rotation_errors {{1 0 0 0} {0 1 0 1} {0 0 0 1}}
 } -result {1}
 
+test after-broken-run {a run in the wrong place after a broken one still counts} -body {
+    dc_codes::rotation_errors {{1 0 0 0} {0 1 0 1} {1 0 0 0}}
+} -result {2}
+
 test steady-rotation {a steady code of 2 rotates by two} -body {
     dc_codes::rotation_errors [rotating [repeat_code 2 20] 1]
 } -result {0}
