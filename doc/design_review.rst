@@ -212,8 +212,9 @@ findings carry on the numbering above.
      - ``reltol=1e-3 method=gear xtrtol=3`` for the block configurations.
        The whole-circuit configuration adds KLU and keeps ngspice's usual
        ``trtol`` of 7 with ``xtrtol=7``. On the circuit with RF21 mended the
-       DC deck converged with them at all five corners and the start-up deck
-       at ss_cold, and the DC deck's first 500 ns at tt took 272 s against
+       DC deck converged with them at all five corners (the deck that takes
+       its zero input first after a 5 mV tie-break at its start) and the
+       start-up deck at ss_cold, and the DC deck's first 500 ns at tt took 272 s against
        526 s. On the first cut, ``xtrtol=7`` had stopped the DC deck at
        ff_hot and the start-up deck at ss_cold with 'timestep too small'.
      - bench times printed by ``make test``

@@ -120,7 +120,8 @@ Loop overloaded by a step during start-up
    its first window opened at 420 ns. The deck now starts at zero input, where
    the DAC units cancel whatever their current, and the loop holds code 2
    from about 100 ns after the release at ss_hot, so the first window opens
-   at 260 ns and the deck ends at 1542 ns.
+   at 260 ns and the deck ends at 1542 ns. The recovery from a -0.5
+   full-scale input at release is therefore no longer run in CI.
 
 DC gain short by about 4 %
    The first whole-modulator runs read mean codes of 1.031 and 2.953 at -0.5 and

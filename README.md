@@ -41,8 +41,8 @@ All figures in this table come from one clean-clone `bash .ci/run` of this
 revision, with `reltol=1e-3 method=gear xtrtol=7 klu` for the whole circuit
 (`signoff/tourdwa.toml`) and `reltol=1e-3 method=gear xtrtol=3` for the block
 configurations. A figure with a corner is the worst over the corners that its
-row names. That run took 19.6 minutes on 8 cores, and its bench times add up
-to 121 minutes (fault reruns included).
+row names. That run took 17.9 minutes on 8 cores, and its bench times add up
+to 110 minutes (fault reruns included).
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
@@ -63,21 +63,21 @@ to 121 minutes (fault reruns included).
 | model_agreement, model_sndr, model_sfdr | | | | model not built, pending |
 | logic_bench and the flow's timing rows | | | | not built, pending |
 
-The DC deck takes the inputs in the order 0, -0.5 and +0.5 of full scale,
-each for 32 settling clocks and 64 measured ones, so that the DAC units cancel
+The DC deck takes the inputs in the order 0, -0.5 and +0.5 of full scale, each
+for 32 settling clocks and 64 measured ones, so that the DAC units cancel
 while their bias settles after power-down release. Power in the DC runs is
 3.75 mW at ss_hot, 4.83 mW at ss_cold, 6.64 mW at ff_hot and 8.68 mW at
 ff_cold. The rotation errors that were traced in an earlier run at ff_cold
 came from a select line that the co-simulated logic left high after its
 outputs stepped through partial counts, not from the comparators (see
-`doc/failures.rst`); the three of this run were not traced. The reference figure counts each decision
-where the NOR latch's code line holds it, and the select lines move 1.5 ns of
-logic after the slowest one; a comparator at 5 % overdrive and its latch take
-up to 1.29 ns there, so the figure sits 0.008 LSB under its limit
-(0.241 LSB at ss_cold in `signoff/blocks.toml`). Thermal noise is not
-simulated in any of these runs. The block rows of `signoff/blocks.toml` and
-the drawn blocks' own rows are in `doc/datasheet.rst`. Rows that are not met
-yet, and parts not built yet, are listed in `signoff/pending`, which CI
+`doc/failures.rst`); the three of this run were not traced. The reference
+figure counts each decision where the NOR latch's code line holds it, and the
+select lines move 1.5 ns of logic after the slowest one; a comparator at 5 %
+overdrive and its latch take up to 1.29 ns there, so the figure sits 0.008 LSB
+under its limit (0.241 LSB at ss_cold in `signoff/blocks.toml`). Thermal noise
+is not simulated in any of these runs. The block rows of `signoff/blocks.toml`
+and the drawn blocks' own rows are in `doc/datasheet.rst`. Rows that are not
+met yet, and parts not built yet, are listed in `signoff/pending`, which CI
 prints.
 
 ### Crossed corners
