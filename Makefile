@@ -12,7 +12,7 @@ NETLISTS := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(LEAVES)))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists logic unit layout run swing crossed test clean
+.PHONY: all netlists logic unit layout run swing crossed sine test clean
 
 all: netlists logic unit layout
 
@@ -82,6 +82,21 @@ crossed: all
 	@mkdir -p $(BUILD)/crossed
 	for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do echo $$bench $$corner; done; done | \
 	  xargs -P 4 -n 2 sh -c 'signoff sim records/records.toml $$0 --corner $$1 --out $(BUILD)/crossed/$$0.$$1 >$(BUILD)/crossed/$$0.$$1.log 2>&1; grep -h "^$$0 " $(BUILD)/crossed/$$0.$$1.log || { echo "$$0 $$1: no figures"; exit 1; }'
+
+# -3 dBFS sine through the whole modulator at tt and ss_hot, TI-RDWA on and off,
+# recorded in the README with the spectrum of the typical run with TI-RDWA on
+# A run that prints no figures fails the target once all runs are done. The
+# picture is still drawn whenever its own run gave a record. SINE_BENCHES and
+# SINE_CORNERS on the command line run a part of the four.
+SINE_BENCHES := sine sine_nodwa
+SINE_CORNERS := tt ss_hot
+sine: all
+	@mkdir -p $(BUILD)/sine
+	status=0; \
+	for bench in $(SINE_BENCHES); do for corner in $(SINE_CORNERS); do echo $$bench $$corner; done; done | \
+	  xargs -P 4 -n 2 sh -c 'rm -f $(BUILD)/sine/$$0.$$1.codes; signoff sim records/sine.toml $$0 --corner $$1 --out $(BUILD)/sine/$$0.$$1 >$(BUILD)/sine/$$0.$$1.log 2>&1; grep -h "^$$0 .*sndr_db=[-0-9]" $(BUILD)/sine/$$0.$$1.log && cp $(BUILD)/sine/$$0.$$1/spec/$$0/$$1/codes.txt $(BUILD)/sine/$$0.$$1.codes || { echo "$$0 $$1: no figures"; exit 1; }' || status=1; \
+	if [ -f $(BUILD)/sine/sine.tt.codes ]; then tclsh benches/sine_plot.tcl $(BUILD)/sine/sine.tt.codes 7 doc/sine_spectrum.png "tt, TI-RDWA on" || status=1; fi; \
+	exit $$status
 
 # what CI runs
 test: all

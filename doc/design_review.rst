@@ -242,3 +242,20 @@ findings carry on the numbering above.
      - Records of about 32768 points and a spectrum measurement tested on a
        noise-shaped record.
      - model (not yet run)
+   * - RF28
+     - A -3 dBFS sine through the whole modulator read an SNDR of 44.7 dB at
+       tt and 39.0 dB at ss_hot, with a third harmonic of -45 and -40 dBc, and
+       52.4 and 51.4 dB with DWA_EN low. Each DAC unit switched when its own
+       comparator decided, and under rotation the unit nearest its threshold
+       switches with the sign of the signal.
+     - blocks the specification
+     - A retiming latch between each NOR latch and its DAC unit, opened by a
+       clock delayed past the slowest decision, drives the units and C_eld.
+       C_eld grew from 9.5 to 13.9 fF (k0 from 0.30 to 0.44) for the loop
+       delay of 0.17 to 0.40 of a period. The NOR latch's unequal edges were
+       measured and left as they are, because they cost only 0.02 fC per
+       transition.
+     - ``make sine`` at tt and ss_hot with DWA_EN high and low;
+       ``dac_edge_spread``, ``retime_margin`` and ``retime_errors`` at the five
+       corners; ``coefficient_k0``; ``dac_transitions`` and
+       ``decision_time`` in the records configuration

@@ -394,3 +394,32 @@ DC deck stopped at an exact balance
    corner. Rotation errors are counted from the first measured clock, because
    the decisions made while the ladder current rises broke the rotation once
    or twice at ss_hot and ss_cold.
+
+Retiming clock fast at the cold corner
+   The first retiming clock came from four inverters of L = 0.6 um, like the
+   select-latch enables. At ss_cold it rose 1.39 ns after the clock pin, 29 ps
+   before the NOR latches had settled at 0.2 mV overdrive (``dac_retime``),
+   because long channels speed up in the cold while the comparators and the
+   latches slow down at 1.08 V. Four short-channel inverters with 16 fF MIM
+   loads tracked the cold but put the unit lines 2.07 ns after the clock edge
+   at ss_hot, 0.41 of a period. The chain now has two short-channel stages
+   with MIM loads and two long-channel stages, which keeps 214 to 471 ps
+   between the last settled latch and the retiming edge at the five corners.
+
+Third harmonic from the comparators' decision time under TI-RDWA
+   A -3 dBFS sine through the whole modulator read an SNDR of 44.7 dB at tt
+   and 39.0 dB at ss_hot, with a third harmonic of -45 and -40 dBc, while the
+   same runs with DWA_EN low read 52.4 and 51.4 dB. Each DAC unit switched when
+   its own comparator decided, and under rotation the unit whose comparator
+   sits nearest its threshold turns on or off with the sign of the signal, so
+   the extra decision time at small overdrive (50 to 100 ps) became a charge
+   error that follows the signal. ``dac_transitions`` (records, schematic)
+   showed a unit's charge moving by 2 I_u per ns of set delay (19.9 fC/ns at
+   tt, 14.7 fC/ns at ss_hot) and only 0.02 fC of error per unit transition
+   from the NOR latch's unequal edges, which cross at 93 % of the supply, about
+   a thousand times too little for the harmonic. A behavioural loop with the
+   measured decision time against overdrive gave -46.5 dBc at tt and
+   -41.4 dBc at ss_hot with rotation and -66 and -57 dBc without it. A
+   retiming latch now stands between each NOR latch and its DAC unit and
+   opens at one clock phase after the slowest decision, and C_eld grew from
+   9.5 to 13.9 fF for the longer loop delay.

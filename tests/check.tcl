@@ -30,6 +30,8 @@ proc step {name command} {
 # unit tests of the project's own code
 step "pointer testbench" {vvp -n build/test/pointer_tb.vvp}
 step "DC code measurement" {tclsh tests/dc_codes_test.tcl}
+step "spectrum measurement" {tclsh tests/spectrum_test.tcl}
+step "decision time measurement" {tclsh tests/decision_time_test.tcl}
 step "bench time report" {tclsh tests/bench_times_test.tcl}
 
 # start signoff on every configuration side by side
