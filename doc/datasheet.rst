@@ -6,7 +6,7 @@ receiver baseband on IHP SG13G2. It runs at 200 MS/s with a 5-level quantizer
 and resolves a 6.25 MHz band. The feedback DAC is linearised by time-interleaved
 reference data-weighted averaging: the pointer logic rotates the ladder taps that
 each comparator sees, and each comparator drives its own DAC unit through a NOR
-latch and a retiming latch.
+latch.
 
 Every figure below comes from schematic transistors in ngspice, with the kit's
 models, unless it says otherwise. The ladder and one quantizer channel are
@@ -43,15 +43,7 @@ Loop
 The loop filter has two active-RC integrators with feed-forward. OTA1 integrates
 the input current through R_in against the DAC and a small resonator current
 from V2. OTA2 integrates V1 through R2 and sums the feed-forward path through
-C_ff and the excess-loop-delay path through C_eld from the unit lines.
-
-Each comparator sets a merged NOR latch, whose code line feeds the pointer
-logic and a retiming latch. The retiming latches open together at one clock
-phase after the slowest decision and drive the DAC units and C_eld, so every
-unit edge comes at a fixed delay from the sampling edge whatever the
-comparator's overdrive. That delay is 1.24 ns at tt, 1.99 ns at ss_hot,
-1.86 ns at ss_cold, 0.95 ns at ff_hot and 0.83 ns at ff_cold (``dac_retime``,
-schematic), and C_eld is sized for it.
+C_ff and the excess-loop-delay path through C_eld from the latched code lines.
 
 .. list-table::
    :header-rows: 1
@@ -72,8 +64,8 @@ schematic), and C_eld is sized for it.
      - 0.71 pF
      - ks = 1.29
    * - C_eld
-     - 13.9 fF per unit line
-     - k0 = 0.44 at 1.2 V
+     - 9.5 fF per code line
+     - k0 = 0.30 at 1.2 V
    * - R_res
      - 125 kohm rppd
      - g = 0.02

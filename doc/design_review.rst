@@ -250,12 +250,13 @@ findings carry on the numbering above.
        switches with the sign of the signal.
      - blocks the specification
      - A retiming latch between each NOR latch and its DAC unit, opened by a
-       clock delayed past the slowest decision, drives the units and C_eld.
-       C_eld grew from 9.5 to 13.9 fF (k0 from 0.30 to 0.44) for the loop
-       delay of 0.17 to 0.40 of a period. The NOR latch's unequal edges were
-       measured and left as they are, because they cost only 0.02 fC per
-       transition.
-     - ``make sine`` at tt and ss_hot with DWA_EN high and low;
-       ``dac_edge_spread``, ``retime_margin`` and ``retime_errors`` at the five
-       corners; ``coefficient_k0``; ``dac_transitions`` and
-       ``decision_time`` in the records configuration
+       clock delayed past the slowest decision, drives the units and C_eld,
+       with C_eld at 13.9 fF (k0 of 0.44) for the loop delay of 0.17 to 0.40
+       of a period. It read 61.6 and 54.0 dB in a trial top level, and waits
+       for the full-scale error at ss_cold to be mended before it enters the
+       top level (``sine_sndr`` in the pending list). The NOR latch's unequal
+       edges were measured and left as they are, because they cost only
+       0.02 fC per transition.
+     - ``dac_edge_spread``, ``retime_margin`` and ``retime_errors`` at the five
+       corners; ``dac_transitions`` and ``decision_time`` in the records
+       configuration; ``make sine`` (not yet run on the top level)

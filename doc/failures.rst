@@ -420,6 +420,11 @@ Third harmonic from the comparators' decision time under TI-RDWA
    a thousand times too little for the harmonic. A behavioural loop with the
    measured decision time against overdrive gave -46.5 dBc at tt and
    -41.4 dBc at ss_hot with rotation and -66 and -57 dBc without it. A
-   retiming latch now stands between each NOR latch and its DAC unit and
-   opens at one clock phase after the slowest decision, and C_eld grew from
-   9.5 to 13.9 fF for the longer loop delay.
+   retiming latch between each NOR latch and its DAC unit, opened at one clock
+   phase after the slowest decision (``dac_latch`` and ``dac_clock``), with
+   C_eld grown from 9.5 to 13.9 fF for the longer loop delay, read 61.6 dB at
+   tt and 54.0 dB at ss_hot in a trial top level (sine from 0 ns, 1024 clocks
+   after 600 ns). It is not in the top level yet, because the DC deck at
+   ss_cold then read 2.25 % of full scale against 2 %: the loop no longer
+   idles on code 1 at -0.5 of full scale, so the DAC's -3.77 % full-scale
+   error at ss_cold reaches the mean codes.

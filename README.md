@@ -5,8 +5,8 @@ baseband of a low-IF receiver on IHP SG13G2. It samples at 200 MS/s and resolves
 6.25 MHz band (oversampling ratio 16) with a 5-level quantizer. Its feedback DAC is
 linearised by time-interleaved reference data-weighted averaging (TI-RDWA): instead
 of rotating DAC units, a pointer rotates the ladder taps that the comparators see,
-so each comparator drives its own DAC unit through two latches and no logic
-sits in the loop. Two half-rate quantizer channels alternate, and each channel's references
+so each comparator drives its own DAC unit through one latch and no logic sits in
+the loop. Two half-rate quantizer channels alternate, and each channel's references
 settle while its comparators sit in reset. The technique comes from "A 5GS/s 156MHz
 BW 70dB DR Continuous-Time Sigma-Delta Modulator with Time-Interleaved Reference
 Data-Weighted Averaging" (section "CT ΣΔ TI-RDWA ADC Architecture").
@@ -17,16 +17,16 @@ Data-Weighted Averaging" (section "CT ΣΔ TI-RDWA ADC Architecture").
                 │  C1          │  C_ff   │  C2                   │              │
                 │              └───||────┤  CMFB ref = ladder    │              │
                 ├── R_res from V2        │  centre               │              │
-                │                        └── C_eld from Q[3:0]   │              │
+                │                        └── C_eld from D[3:0]   │              │
         DAC ────┘  4 units of 10 uA                ladder (rppd, 4 taps, 200 uA)│
          ▲                                           │              │           │
-         │ Q[3:0]                                channel A      channel B       │
-  4 retiming latches ◄── CKR                    4 StrongARM    4 StrongARM ─────┘
-         ▲                                      4x4 switches   4x4 switches
+         │                                       channel A      channel B       │
+         │                                      4 StrongARM    4 StrongARM ─────┘
+         │                                      4x4 switches   4x4 switches
          └──── D[3:0] ◄── 4 merged NOR latches ◄─────┴──────────────┘
                   └──► pointer logic ── SEL_NEXT[3:0] ──► select latches
  VREF ──► bias (VREF across R_ref) ──► amplifier, DAC and ladder currents
- CLK  ──► clock generator ──► CKA, CKB, latch enables, logic clock, CKR
+ CLK  ──► clock generator ──► CKA, CKB, latch enables, logic clock
 ```
 
 ## Results
@@ -132,8 +132,7 @@ of 1024) at tt and ss_hot, with TI-RDWA on and off, four runs side by side
 (`records/sine.toml`). It prints each run's SNDR, SNR without harmonics, HD2,
 HD3, SFDR and largest noise bin over the 6.25 MHz band, copies the code
 records to `build/sine/` and draws `doc/sine_spectrum.png` from the typical
-run with TI-RDWA on (gnuplot). Each run takes about one and a half hours of
-one core. `make swing` records the integrators' swing with a -3 dBFS sine at
+run with TI-RDWA on (gnuplot). Each run takes about two hours of one core. `make swing` records the integrators' swing with a -3 dBFS sine at
 ff_cold, and `make crossed` runs each block's shortest bench at the crossed
 corners. These three are too long for CI, and their results are recorded here
 and in the datasheet.
@@ -144,7 +143,7 @@ while you design.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | Leaf cells: `ota`, `bias`, `dac_unit`, `strongarm`, `sr_latch`, `dac_latch`, `dac_clock`, `ref_switch`, `ladder`, `clock_gen` |
+| `xschem/` | Leaf cells: `ota`, `bias`, `dac_unit`, `strongarm`, `sr_latch`, `ref_switch`, `ladder`, `clock_gen`, and the DAC retiming latch and its clock (`dac_latch`, `dac_clock`), which are not in the top level yet |
 | `spice/` | Levels above the leaves: `loop_filter`, `channel`, `quantizer`, `tourdwa` |
 | `layout/` | Magic Tcl scripts of the drawn channel and ladder, their procedures, the GDS post-processing and the picture scripts |
 | `rtl/` | Pointer logic in SystemVerilog and its co-simulation wrapper |
