@@ -422,9 +422,11 @@ Third harmonic from the comparators' decision time under TI-RDWA
    -41.4 dBc at ss_hot with rotation and -66 and -57 dBc without it. A
    retiming latch between each NOR latch and its DAC unit, opened at one clock
    phase after the slowest decision (``dac_latch`` and ``dac_clock``), with
-   C_eld grown from 9.5 to 13.9 fF for the longer loop delay, read 61.6 dB at
-   tt and 54.0 dB at ss_hot in a trial top level (sine from 0 ns, 1024 clocks
-   after 600 ns). It is not in the top level yet, because the DC deck at
+   C_eld grown from 9.5 to 13.9 fF for the longer loop delay, was tried in
+   the top level. There ``make sine`` read 54.3 dB at ss_hot with TI-RDWA on
+   (third harmonic -71.0 dBc) and 56.3 dB with it off, and 60.5 dB at tt
+   with it on (third harmonic -91.3 dBc) and 61.1 dB with it off. It is not
+   in the top level yet, because the DC deck at
    ss_cold then read 2.25 % of full scale against 2 %: the loop no longer
    idles on code 1 at -0.5 of full scale, so the DAC's -3.77 % full-scale
    error at ss_cold reaches the mean codes.

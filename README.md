@@ -42,7 +42,11 @@ revision, with `reltol=1e-3 method=gear xtrtol=7 klu` for the whole circuit
 (`signoff/tourdwa.toml`) and `reltol=1e-3 method=gear xtrtol=3` for the block
 configurations. A figure with a corner is the worst over the corners that its
 row names. That run took 17.9 minutes on 8 cores, and its bench times add up
-to 110 minutes (fault reruns included).
+to 110 minutes (fault reruns included). The clean-clone run of the present
+revision, whose whole-circuit decks are the same, read the same figures but
+took 36 minutes and 236 CPU-minutes of benches, with one sine record sharing
+the cores for its first 22 minutes. Each DC deck took 32 CPU-minutes against
+about 15 before, which was not traced.
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
@@ -79,6 +83,19 @@ is not simulated in any of these runs. The block rows of `signoff/blocks.toml`
 and the drawn blocks' own rows are in `doc/datasheet.rst`. Rows that are not
 met yet, and parts not built yet, are listed in `signoff/pending`, which CI
 prints.
+
+### Sine
+
+No sine has been run through this top level with `make sine`. A review run
+of it read an SNDR of 44.7 dB at tt and 39.0 dB at ss_hot with TI-RDWA on,
+from a third harmonic that the comparators' decision time puts on the DAC
+edges under rotation (see `doc/failures.rst`). Retiming latches between the
+NOR latches and the DAC units (`dac_latch`, `dac_clock`), tried in the top
+level, gave 54.3 dB at ss_hot in `make sine` with TI-RDWA on (56.3 dB with it
+off) and 60.5 dB at tt (61.1 dB with it off), schematic transistors with the extracted channel
+and ladder. They are not in the top level yet, because the DC transfer at
+ss_cold then missed its row, and the pending list's `sine_sndr` row gives the
+figures.
 
 ### Crossed corners
 
