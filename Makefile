@@ -84,7 +84,7 @@ crossed: all
 	  xargs -P 4 -n 2 sh -c 'signoff sim records/records.toml $$0 --corner $$1 --out $(BUILD)/crossed/$$0.$$1 >$(BUILD)/crossed/$$0.$$1.log 2>&1; grep -h "^$$0 " $(BUILD)/crossed/$$0.$$1.log || { echo "$$0 $$1: no figures"; exit 1; }'
 
 # -3 dBFS sine through the whole modulator at tt and ss_hot, TI-RDWA on and off,
-# recorded in the README with the spectrum of the typical run with TI-RDWA on
+# with a picture of the typical run's spectrum with TI-RDWA on
 # A run that prints no figures fails the target once all runs are done. The
 # picture is still drawn whenever its own run gave a record. SINE_BENCHES and
 # SINE_CORNERS on the command line run a part of the four.

@@ -45,6 +45,8 @@ for {set m 1} {$m < [llength $levels]} {incr m} {
 }
 lappend commands "e"
 
+# remove an older picture, so that a failed gnuplot cannot leave it behind
+file delete -force $picture
 if {[catch {
     set channel [open "|gnuplot 2>@stderr" w]
     puts $channel [join $commands "\n"]

@@ -398,13 +398,21 @@ DC deck stopped at an exact balance
 Retiming clock fast at the cold corner
    The first retiming clock came from four inverters of L = 0.6 um, like the
    select-latch enables. At ss_cold it rose 1.39 ns after the clock pin, 29 ps
-   before the NOR latches had settled at 0.2 mV overdrive (``dac_retime``),
+   before the NOR latches had settled at an input 0.2 mV from a zero tap
+   difference (``dac_retime``),
    because long channels speed up in the cold while the comparators and the
-   latches slow down at 1.08 V. Four short-channel inverters with 16 fF MIM
+   latches slow down at 1.08 V. Four short-channel inverters with 3.2 um MIM
    loads tracked the cold but put the unit lines 2.07 ns after the clock edge
    at ss_hot, 0.41 of a period. The chain now has two short-channel stages
    with MIM loads and two long-channel stages, which keeps 214 to 471 ps
    between the last settled latch and the retiming edge at the five corners.
+   That bench feeds its comparators through 1 kohm, which is kinder than the
+   real V2. The ``decision_time`` record, with V2 through an impedance like
+   OTA2's and the overdrive taken from the measured trip point, puts the NOR
+   latch output 1.97 ns after the clock pin at 0.1 mV at ss_hot, later than
+   that corner's retiming edge at about 1.77 ns, so decisions under about
+   0.5 mV pass the latch late there. That record ran with the NOR latch's
+   earlier, heavier load. Not mended; on the pending list.
 
 Third harmonic from the comparators' decision time under TI-RDWA
    A -3 dBFS sine through the whole modulator read an SNDR of 44.7 dB at tt

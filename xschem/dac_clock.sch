@@ -7,8 +7,10 @@ E {}
 T {DAC retiming clock} 40 -620 0 0 0.6 0.6 {}
 T {delay after the sampling edge} 40 -470 0 0 0.3 0.3 {}
 T {complementary drive} 840 -470 0 0 0.3 0.3 {}
-T {The delay chain is built from short-channel inverters and MIM loads, so it slows
-with the comparators and the NOR latches over supply and temperature.} 40 140 0 0 0.25 0.25 {}
+T {Two short-channel stages with MIM loads slow in the cold at 1.08 V, as the comparators
+and NOR latches do, and two long-channel stages slow in the heat. Together they keep the
+edge 214 to 471 ps after the last settled latch at the five corners (dac_retime,
+comparators fed through 1 kohm).} 40 140 0 0 0.25 0.25 {}
 C {ipin.sym} 40 -560 0 0 {name=p1 lab=clk}
 C {ipin.sym} 140 -560 0 0 {name=p2 lab=pd}
 C {opin.sym} 240 -560 0 0 {name=p3 lab=ck}
@@ -20,7 +22,7 @@ N 50 -180 80 -180 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -220 0 0 {name=MP1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -250 0 1 {name=l2 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 120 -220 0 1 {name=l3 sig_type=std_logic lab=vsw}
-T {short channel, so the delay slows with the comparators} 60 -290 0 0 0.2 0.2 {}
+T {short channel, tracks the comparators in the cold} 60 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -140 0 0 {name=MN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -110 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 -140 0 1 {name=l5 sig_type=std_logic lab=vss}
@@ -110,3 +112,14 @@ C {lab_pin.sym} 1120 -10 0 1 {name=l32 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 1080 20 0 0 {name=l33 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1120 50 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1120 20 0 1 {name=l35 sig_type=std_logic lab=vss}
+T {as stage 1} 260 -290 0 0 0.2 0.2 {}
+T {long L, delay that tracks the heat} 460 -290 0 0 0.2 0.2 {}
+T {as stage 3} 660 -290 0 0 0.2 0.2 {}
+T {half the PMOS width, for equal edges} 60 -60 0 0 0.2 0.2 {}
+T {as stage 1} 260 -60 0 0 0.2 0.2 {}
+T {half the PMOS width, long L} 460 -60 0 0 0.2 0.2 {}
+T {as stage 3} 660 -60 0 0 0.2 0.2 {}
+T {3.2 um square MIM load sets the stage delay} 140 -80 0 0 0.2 0.2 {}
+T {3.2 um square MIM load sets the stage delay} 340 -80 0 0 0.2 0.2 {}
+T {half the PMOS width, for equal edges} 860 -60 0 0 0.2 0.2 {}
+T {half the PMOS width, for equal edges} 1060 -60 0 0 0.2 0.2 {}

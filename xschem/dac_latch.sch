@@ -26,7 +26,7 @@ C {lab_pin.sym} 120 -300 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -220 0 0 {name=MPA2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 -220 0 0 {name=l4 sig_type=std_logic lab=ckb}
 C {lab_pin.sym} 120 -220 0 1 {name=l5 sig_type=std_logic lab=vdd}
-T {stack sets xb in about 60 ps} 150 -260 0 0 0.2 0.2 {}
+T {series pair, wide enough to overdrive the keeper} 150 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -140 0 0 {name=MNA2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 -140 0 0 {name=l6 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 120 -140 0 1 {name=l7 sig_type=std_logic lab=vss}
@@ -93,7 +93,7 @@ N 750 -180 750 60 {lab=x}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -220 0 0 {name=MPQ l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -250 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 -220 0 1 {name=l30 sig_type=std_logic lab=vdd}
-T {two switch gates, C_eld and 20 fF of wire in 50 ps} 830 -290 0 0 0.2 0.2 {}
+T {drives two switch gates, C_eld and 20 fF of wire} 830 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -140 0 0 {name=MNQ l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -110 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 -140 0 1 {name=l32 sig_type=std_logic lab=vss}
@@ -125,3 +125,11 @@ N 650 -420 850 -420 {lab=xb}
 N 350 60 450 60 {lab=x}
 N 450 60 750 60 {lab=x}
 N 750 60 1050 60 {lab=x}
+T {same as the d side, so x and xb move together} 350 -260 0 0 0.2 0.2 {}
+T {half the PMOS width, as on the d side} 350 -20 0 0 0.2 0.2 {}
+T {weak, as its partner} 630 -290 0 0 0.2 0.2 {}
+T {long and narrow, holds the node only} 430 -90 0 0 0.2 0.2 {}
+T {long and narrow, holds the node only} 630 -90 0 0 0.2 0.2 {}
+T {half the PMOS width, for equal edges} 830 -90 0 0 0.2 0.2 {}
+T {as the q driver, so q and qb are alike} 1030 -290 0 0 0.2 0.2 {}
+T {half the PMOS width, for equal edges} 1030 -90 0 0 0.2 0.2 {}
