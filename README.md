@@ -44,9 +44,9 @@ configurations. A figure with a corner is the worst over the corners that its
 row names. That run took 17.9 minutes on 8 cores, and its bench times add up
 to 110 minutes (fault reruns included). The clean-clone run of the present
 revision, whose whole-circuit decks are the same, read the same figures but
-took 36 minutes and 236 CPU-minutes of benches, with one sine record sharing
-the cores for its first 22 minutes. Each DC deck took 32 CPU-minutes against
-about 15 before, which was not traced.
+took 38 minutes side by side and 249 CPU-minutes of benches, with nothing
+else running. Each DC deck took about 32 CPU-minutes against about 15
+before, which was not traced.
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
