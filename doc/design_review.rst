@@ -242,6 +242,45 @@ findings carry on the numbering above.
      - Records of about 32768 points and a spectrum measurement tested on a
        noise-shaped record.
      - model (not yet run)
+   * - RF24
+     - The DAC full scale read -3.77 % at ss_cold and +1.67 % at ff_hot
+       (``full_scale``), because the DAC mirrors copy at drain voltages up to
+       0.3 V away from their diodes and the V-to-I amplifier carries a
+       systematic offset. The DC deck reads 0.69 % at ss_cold only because the
+       loop idles on codes 1 and 3 at -0.5 and +0.5 of full scale; at inputs
+       where the codes are busy the same circuit read up to 2.35 %.
+     - blocks ``dc_transfer`` at ss_cold
+     - Every DAC source and sink has a cascode, and each bias leg is a
+       cascode diode with the same cascode, so the mirror devices in the leg
+       and in the unit sit at one drain voltage. The V-to-I device and its
+       copy are cascoded the same way, and the amplifier's output device sits
+       at its load's current density, which removes its offset. Replica trim
+       loops were tried first and did not start within 0.5 us.
+     - ``full_scale_tracking`` at the five corners; ``bias_startup``,
+       ``bias_regulation`` (1.5 mV); ``dc_transfer``
+   * - RF25
+     - Channel B's select latch passes the pointer that still holds B's own
+       code until A's decision reaches D, so B's reference lines move twice,
+       the first time while A may still be deciding.
+     - may block ``reference_settling``
+     - Not mended yet.
+     - ``ref_settle`` driven by the co-simulated pointer (not yet run)
+   * - RF26
+     - The co-simulated pointer cannot abandon a time step that ngspice
+       rejects, so after a rejected step the logic has run ahead of the
+       circuit. Three rotation errors at ff_cold were not traced.
+     - corrupts one corner's DC figure
+     - Not mended yet.
+     - ``modulator_dc`` rotation errors at the five corners
+       (``rotation_errors`` in the pending list)
+   * - RF27
+     - With a -3 dBFS sine at ff_cold, V2 reaches 19 mV above ground, outside
+       OTA2's linear swing.
+     - costs margin on ``model_sndr`` at ff_cold
+     - Not mended yet. The model will show the cost with V2 clipped at the
+       measured swing.
+     - ``make swing`` at ff_cold (``swing_ff_cold`` in the pending list);
+       model (not yet run)
    * - RF28
      - A -3 dBFS sine through the whole modulator read an SNDR of 44.7 dB at
        tt and 39.0 dB at ss_hot, with a third harmonic of -45 and -40 dBc, and
@@ -252,9 +291,10 @@ findings carry on the numbering above.
      - A retiming latch between each NOR latch and its DAC unit, opened by a
        clock delayed past the slowest decision, drives the units and C_eld,
        with C_eld at 13.9 fF (k0 of 0.44) for the loop delay of 0.17 to 0.40
-       of a period. It read 61.6 and 54.0 dB in a trial top level, and waits
-       for the full-scale error at ss_cold to be mended before it enters the
-       top level (``sine_sndr`` in the pending list). The NOR latch's unequal
+       of a period. In a trial top level ``make sine`` read 60.5 dB at tt
+       and 54.3 dB at ss_hot with TI-RDWA on, and the latch waits for the
+       full-scale error at ss_cold to be mended before it enters the top
+       level (``sine_sndr`` in the pending list). The NOR latch's unequal
        edges were measured and left as they are, because they cost only
        0.02 fC per transition.
      - ``dac_edge_spread``, ``retime_margin`` and ``retime_errors`` at the five

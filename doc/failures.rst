@@ -438,3 +438,53 @@ Third harmonic from the comparators' decision time under TI-RDWA
    ss_cold then read 2.25 % of full scale against 2 %: the loop no longer
    idles on code 1 at -0.5 of full scale, so the DAC's -3.77 % full-scale
    error at ss_cold reaches the mean codes.
+
+DAC mirrors trimmed by replica loops that settled too slowly
+   The full-scale error of the DAC comes from its mirrors, which copy at drain
+   voltages up to 0.3 V away from their diodes, and from the V-to-I
+   amplifier's systematic offset. The offset came from the load mirror: the
+   amplifier's output sits at the gate voltage of the device it drives
+   (M4, 4u/1u), 24 mV below the diode of the load at ff_hot and 11 mV above it
+   at ss_cold, which put R_ref 0.3 to 3.3 mV off VREF. M4 at the load's
+   current density and length (3.5u/2u) holds it within 0.7 mV at the five
+   corners, with the bias start-up still met and the loop's phase margin 62 to
+   73 deg. Alone, that change moves the full scale to -4.14 % at ss_cold and
+   -1.03 % at tt, because the offset had partly cancelled the mirror error,
+   so it went in together with the mirror fix below.
+
+   For the mirrors, the V-to-I device was moved onto an rsil string whose top
+   sits at 0.40 V (four thirds of VREF), and two trim loops held replicas of a
+   DAC unit's sink and source, each behind a replica of its switch, at that
+   same voltage. The sink side kept a diode that carried a fixed copy of the
+   reference current and added a pair's difference current to it, and the
+   source side did the same through a three-mirror amplifier. Both compared
+   against a separate 0.40 V string, because the pairs' gates on the V-to-I
+   string cut its phase margin to 24 to 39 deg. On the schematic
+   (``full_scale`` on netlists that were not committed) the full scale held
+   within -0.37 to +0.23 % at the five corners, and the V-to-I margin read 54
+   to 69 deg. The trim loops failed the start-up: their integrating nodes
+   start at a supply rail after PD release, slew through several hundred ns,
+   and ring against the large gate capacitance of the unit lines, so
+   ``bias_start`` read 3 to 83 % at 0.5 us over the variants tried. Larger
+   integrating capacitors, a four times stronger fixed path, a slow ramp of
+   the trim pairs' tail current and an enable that held the trim nodes at
+   0.40 V for the first 200 ns each mended some corners and broke others.
+   A trim loop needs a dominant pole that is not the replica node, so that it
+   can start from zero correction, and the loops were not kept.
+
+DAC full scale set by the mirrors' drain voltages
+   The DAC sink copied its diode at 0.34 V against 0.49 V at ss_cold, the
+   source at 0.45 V against 0.73 V, and the V-to-I device's copy at 0.78 V
+   against 0.59 V, so the full scale read -3.77 % at ss_cold and +1.67 % at
+   ff_hot (``full_scale``). Every DAC source and sink now has a cascode, and
+   each bias leg is a cascode diode with the same cascode, so the mirror
+   device in the leg and in the unit sit at one drain voltage whatever the
+   virtual ground does. The V-to-I device and its copy are cascoded the same
+   way. A first cut with the old sink size left -1.3 % at ss_cold, because a
+   sink under its cascode sat at 0.22 V of drain voltage, near the edge of
+   saturation. Sinks 1.5 times wider and an nbias leg at twice the reference
+   current bring the full scale within -0.43 to +0.43 % at the five corners,
+   with the bias settled within 0.6 % at 0.5 us after PD release
+   (``full_scale`` and ``bias_start`` on the schematic). Together
+   with the V-to-I amplifier's offset fix above, R_ref sits within 0.6 mV of
+   VREF at the five corners.
