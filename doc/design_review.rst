@@ -217,6 +217,9 @@ findings carry on the numbering above.
        start-up deck at ss_cold, and the DC deck's first 500 ns at tt took 272 s against
        526 s. On the first cut, ``xtrtol=7`` had stopped the DC deck at
        ff_hot and the start-up deck at ss_cold with 'timestep too small'.
+       With the cascoded DAC mirrors the DC deck at ff_hot stopped again at
+       31 ns, during the bias start, so the whole-circuit configuration now
+       uses ``xtrtol=5``, which cost 8 % more time on the first 200 ns at tt.
      - bench times printed by ``make test``
    * - RF21
      - The select latches had no reset, so an operating point could come up

@@ -488,3 +488,12 @@ DAC full scale set by the mirrors' drain voltages
    (``full_scale`` and ``bias_start`` on the schematic). Together
    with the V-to-I amplifier's offset fix above, R_ref sits within 0.6 mV of
    VREF at the five corners.
+
+DC deck stopped at ff_hot during the bias start
+   With the cascoded DAC mirrors, the clean-clone CI run's DC deck at ff_hot
+   stopped 11 ns after PD release with 'timestep too small' at a comparator's
+   clock node, under ``reltol=1e-3 method=gear xtrtol=7 klu``. The same deck
+   ran through with ``xtrtol=5`` or with ``reltol=5e-4``, and ``xtrtol=5``
+   cost 8 % more time on the first 200 ns at tt against 17 % for the tighter
+   reltol, so the whole-circuit configuration and the sine records now use
+   ``xtrtol=5``.
