@@ -118,56 +118,58 @@ last line is the DAC full scale at the pins against its design value.
      - 0.98679
      - 0.98185
    * - DAC source against I_ref
-     - 1.0008
-     - 0.9991
-     - 0.9972
-     - 1.0035
-     - 1.0018
+     - 0.9979
+     - 0.9792
+     - 0.9572
+     - 1.0238
+     - 1.0157
    * - DAC sink against I_ref
-     - 0.9994
-     - 0.9984
-     - 0.9984
-     - 0.9995
-     - 0.9995
+     - 0.9803
+     - 0.9779
+     - 0.9634
+     - 0.9863
+     - 0.9818
    * - I_ref against the copy that sets I_u
-     - 0.9999
-     - 1.0012
-     - 1.0022
-     - 0.9985
-     - 0.9993
+     - 1.0111
+     - 1.0219
+     - 1.0414
+     - 0.9950
+     - 1.0013
    * - V-to-I, VREF/V(x)
-     - 0.9995
-     - 1.0009
-     - 1.0012
-     - 0.9982
-     - 0.9986
+     - 0.9936
+     - 0.9949
+     - 0.9971
+     - 0.9889
+     - 0.9918
    * - Resonator, 1/(1 + g)
-     - 0.9799
+     - 0.9802
+     - 0.9809
      - 0.9808
-     - 0.9808
-     - 0.9791
-     - 0.9789
+     - 0.9797
+     - 0.9795
    * - Gain from a 100 ohm source
-     - 0.9859
-     - 0.9929
-     - 0.9904
-     - 0.9826
-     - 0.9787
+     - 0.9913
+     - 1.0074
+     - 1.0248
+     - 0.9706
+     - 0.9746
    * - Full scale at the pins against design
-     - +0.07 %
-     - -0.29 %
-     - -0.43 %
-     - +0.43 %
-     - +0.32 %
+     - -0.48 %
+     - -1.73 %
+     - -3.77 %
+     - +1.67 %
+     - +0.75 %
 
-The terms come from the clean-clone CI run of this revision. Every DAC source
-and sink sits under a cascode, and the bias legs that set pbias and nbias are
-cascode diodes with the same cascodes, so each mirror copies at its diode's
-drain voltage whatever the virtual ground does. The V-to-I device and its copy
-are cascoded the same way, and the V-to-I amplifier's output device sits at
-its load's current density, which keeps R_ref within 0.6 mV of VREF. The
-largest remaining terms are the DAC source copy (-0.28 % at ss_cold,
-+0.35 % at ff_hot) and the amplifier's residual offset (0.12 to 0.18 %).
+The terms come from the previous revision's runs. With this revision's bias
+block, whose start-up device no longer leaks into the V-to-I amplifier, the
+clean-clone CI run reads the last line as -0.48 % at tt, -1.73 % at ss_hot,
+-3.77 % at ss_cold, +1.63 % at ff_hot and +0.69 % at ff_cold; the other terms
+were not tabulated again. The DAC mirrors copy at drain voltages up to 0.15 V
+away from their diodes, which leaves full scale within 0.5 % of its design
+value at tt only. In the present revision's CI run the measured mean codes
+at tt sit within one code in 64 of what these terms predict (1.016 and 2.984
+against 1.013 and 2.987 from the pins), the resolution of a 64-clock mean near
+a quantizer level.
 
 Results
 -------
@@ -277,11 +279,11 @@ several.
      - 9 to 11 uA, 0.26 %
      - tt
    * - DAC full scale against its design value
-     - -0.43 % to +0.43 %
+     - -3.77 % to +1.63 %
      - 0.5 %
-     - ss_cold, ff_hot
+     - ss_cold, ff_hot (not met)
    * - DAC full scale, sigma of 30 samples
-     - 1.57 %
+     - 1.67 %
      - 0.3 %
      - tt (not met)
 
@@ -349,7 +351,8 @@ output trims were derived again from the extracted thresholds.
 Known limitations
 -----------------
 
-The DAC full scale spreads with a sigma of 1.57 % in mismatch. The reference error at ss_hot and ss_cold sits
+The DAC full scale tracks R_in within 0.5 % at tt only, and spreads with a
+sigma of 1.67 % in mismatch. The reference error at ss_hot and ss_cold sits
 within 0.01 LSB of its limit once the NOR latch's delay is counted, because a
 comparator at 5 % overdrive and its latch take up to 1.3 ns (ss_hot) and
 1.6 ns (ss_cold) to settle a code line, against the plan's 0.5 ns. Each DAC

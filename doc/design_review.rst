@@ -217,9 +217,6 @@ findings carry on the numbering above.
        start-up deck at ss_cold, and the DC deck's first 500 ns at tt took 272 s against
        526 s. On the first cut, ``xtrtol=7`` had stopped the DC deck at
        ff_hot and the start-up deck at ss_cold with 'timestep too small'.
-       With the cascoded DAC mirrors the DC deck at ff_hot stopped again at
-       31 ns, during the bias start, so the whole-circuit configuration now
-       uses ``xtrtol=5``, which cost 8 % more time on the first 200 ns at tt.
      - bench times printed by ``make test``
    * - RF21
      - The select latches had no reset, so an operating point could come up
@@ -253,14 +250,13 @@ findings carry on the numbering above.
        loop idles on codes 1 and 3 at -0.5 and +0.5 of full scale; at inputs
        where the codes are busy the same circuit read up to 2.35 %.
      - blocks ``dc_transfer`` at ss_cold
-     - Every DAC source and sink has a cascode, and each bias leg is a
-       cascode diode with the same cascode, so the mirror devices in the leg
-       and in the unit sit at one drain voltage. The V-to-I device and its
-       copy are cascoded the same way, and the amplifier's output device sits
-       at its load's current density, which removes its offset. Replica trim
-       loops were tried first and did not start within 0.5 us.
-     - ``full_scale_tracking`` at the five corners; ``bias_startup``,
-       ``bias_regulation`` (1.5 mV); ``dc_transfer``
+     - Not mended yet. Cascodes over every DAC source and sink, with
+       cascode diodes in the bias legs, held the full scale within 0.43 % at
+       the five corners, but the whole-circuit DC deck then stopped at ff_hot
+       or ran past its time-out at ff_cold (``full_scale_tracking`` in the
+       pending list). Replica trim loops did not start within 0.5 us.
+     - ``full_scale_tracking`` at the five corners; ``bias_startup``;
+       ``dc_transfer``
    * - RF25
      - Channel B's select latch passes the pointer that still holds B's own
        code until A's decision reaches D, so B's reference lines move twice,

@@ -450,7 +450,7 @@ DAC mirrors trimmed by replica loops that settled too slowly
    corners, with the bias start-up still met and the loop's phase margin 62 to
    73 deg. Alone, that change moves the full scale to -4.14 % at ss_cold and
    -1.03 % at tt, because the offset had partly cancelled the mirror error,
-   so it went in together with the mirror fix below.
+   so it waits for the mirror fix below.
 
    For the mirrors, the V-to-I device was moved onto an rsil string whose top
    sits at 0.40 V (four thirds of VREF), and two trim loops held replicas of a
@@ -476,18 +476,21 @@ DAC full scale set by the mirrors' drain voltages
    The DAC sink copied its diode at 0.34 V against 0.49 V at ss_cold, the
    source at 0.45 V against 0.73 V, and the V-to-I device's copy at 0.78 V
    against 0.59 V, so the full scale read -3.77 % at ss_cold and +1.67 % at
-   ff_hot (``full_scale``). Every DAC source and sink now has a cascode, and
-   each bias leg is a cascode diode with the same cascode, so the mirror
-   device in the leg and in the unit sit at one drain voltage whatever the
-   virtual ground does. The V-to-I device and its copy are cascoded the same
-   way. A first cut with the old sink size left -1.3 % at ss_cold, because a
+   ff_hot (``full_scale``). A trial gave every DAC source and sink a cascode,
+   and made each bias leg a cascode diode with the same cascode, so the
+   mirror device in the leg and in the unit sit at one drain voltage whatever
+   the virtual ground does. The V-to-I device and its copy were cascoded the
+   same way. A first cut with the old sink size left -1.3 % at ss_cold, because a
    sink under its cascode sat at 0.22 V of drain voltage, near the edge of
    saturation. Sinks 1.5 times wider and an nbias leg at twice the reference
    current bring the full scale within -0.43 to +0.43 % at the five corners,
    with the bias settled within 0.6 % at 0.5 us after PD release
    (``full_scale`` and ``bias_start`` on the schematic). Together
    with the V-to-I amplifier's offset fix above, R_ref sits within 0.6 mV of
-   VREF at the five corners.
+   VREF at the five corners. The clean-clone CI run with these mirrors met
+   every block row, but its DC deck at ff_hot stopped during the bias start
+   (the next entry), and with ``xtrtol=5`` the DC deck at ff_cold ran past its
+   40-minute time-out. The mirrors are therefore not in the design yet.
 
 DC deck stopped at ff_hot during the bias start
    With the cascoded DAC mirrors, the clean-clone CI run's DC deck at ff_hot
@@ -495,5 +498,8 @@ DC deck stopped at ff_hot during the bias start
    clock node, under ``reltol=1e-3 method=gear xtrtol=7 klu``. The same deck
    ran through with ``xtrtol=5`` or with ``reltol=5e-4``, and ``xtrtol=5``
    cost 8 % more time on the first 200 ns at tt against 17 % for the tighter
-   reltol, so the whole-circuit configuration and the sine records now use
-   ``xtrtol=5``.
+   reltol. With ``xtrtol=5`` the clean-clone CI run then read the DC
+   transfer within 0.87 to 1.68 % of full scale at tt, ss_hot, ss_cold and
+   ff_hot with no rotation errors, but the DC deck at ff_cold did not finish
+   within its 40 minutes, with two other simulations running beside CI.
+   Not mended.
