@@ -143,6 +143,17 @@ proc dc_codes::rotation_errors {patterns} {
     return $errors
 }
 
+# decisions whose units do not start at unit 0, for a pointer held there
+proc dc_codes::held_errors {patterns} {
+    set errors 0
+    foreach pattern $patterns {
+        set count [popcount $pattern]
+        if {$count == 0 || $count == 4} continue
+        if {[run_start $pattern] != 0} { incr errors }
+    }
+    return $errors
+}
+
 # decisions in the measured window after a step
 proc dc_codes::window_after {timed_patterns step} {
     variable settle
@@ -184,8 +195,11 @@ proc dc_codes::number {text} {
 
 # figures from a data file and steps given as TIME:IDEAL_CODE
 # With a full scale, each ideal code comes from the input at the pins (column
-# vin, differential) instead, and the given code only names the figures.
-proc dc_codes::figures {path steps {full_scale ""}} {
+# vin, differential) instead, and the given code only names the figures. With
+# the pointer held, units that do not start at unit 0 are counted in place of
+# rotation errors.
+proc dc_codes::figures {path steps {full_scale ""} {pointer rotating}} {
+    if {$pointer ni {rotating held}} { error "'$pointer' is no pointer mode" }
     if {[llength $steps] == 0} { error "no steps given" }
     if {$full_scale ne "" && (![string is double -strict $full_scale] || $full_scale <= 0)} {
         error "'$full_scale' is no full scale"
@@ -218,7 +232,11 @@ proc dc_codes::figures {path steps {full_scale ""}} {
         set worst [expr {max($worst, abs($error))}]
     }
     dict set figures error_pct [format %.4f $worst]
-    dict set figures rotation_errors [rotation_errors $after_first]
+    if {$pointer eq "held"} {
+        dict set figures pointer_errors [held_errors $after_first]
+    } else {
+        dict set figures rotation_errors [rotation_errors $after_first]
+    }
     return $figures
 }
 
@@ -242,12 +260,16 @@ proc dc_codes::end_codes {path time} {
 
 if {[info exists argv0] && [file tail $argv0] eq "dc_codes.tcl"} {
     lassign $argv data mode
-    set usage "usage: dc_codes.tcl DATA steps TIME:IDEAL_CODE ... | dc_codes.tcl DATA pins FULL_SCALE TIME:CODE ... | dc_codes.tcl DATA ends TIME"
+    set usage "usage: dc_codes.tcl DATA steps TIME:IDEAL_CODE ... | dc_codes.tcl DATA pins|held FULL_SCALE TIME:CODE ... | dc_codes.tcl DATA ends TIME"
     switch -- $mode {
         steps { set command [list dc_codes::figures $data [lrange $argv 2 end]] }
         pins {
             if {[llength $argv] < 4} { puts stderr $usage; exit 2 }
             set command [list dc_codes::figures $data [lrange $argv 3 end] [lindex $argv 2]]
+        }
+        held {
+            if {[llength $argv] < 4} { puts stderr $usage; exit 2 }
+            set command [list dc_codes::figures $data [lrange $argv 3 end] [lindex $argv 2] held]
         }
         ends {
             if {[llength $argv] != 3} { puts stderr $usage; exit 2 }

@@ -190,10 +190,14 @@ several.
      - 0.11 % of full scale
      - 2 %
      - tt
-   * - DC transfer error over the corners
+   * - DC transfer error over the corners, DWA_EN high
      - 0.11 % (tt) to 1.44 % (ff_cold)
      - 2 %
      - all five
+   * - DC transfer error, DWA_EN low, -0.5 and +0.5 of full scale
+     - 2.25 % of full scale (``signoff sim``, not the CI run)
+     - 2 %
+     - ss_cold (not met)
    * - Pointer rotation errors in the DC runs
      - 3 (ff_cold), 0 (tt, ss_hot, ss_cold, ff_hot)
      - 0

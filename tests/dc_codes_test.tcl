@@ -54,6 +54,14 @@ proc rotating {codes {pointer 0}} {
 
 proc repeat_code {code count} { return [lrepeat $count $code] }
 
+# a table with a held pointer and an input at half scale
+proc write_held {patterns} {
+    global data
+    write_codes $data $patterns
+    add_input $data -0.3
+    return $data
+}
+
 set data [file join [temporaryDirectory] codes.txt]
 
 test exact-codes {three windows at their ideal codes give zero error} -body {
@@ -139,6 +147,23 @@ test steady-rotation {a steady code of 2 rotates by two} -body {
     dc_codes::rotation_errors [rotating [repeat_code 2 20] 1]
 } -result {0}
 
+test held-pointer {runs from unit 0 count no error with the pointer held} -body {
+    set patterns [lrepeat 100 {1 0 0 0}]
+    dict get [dc_codes::figures [write_held $patterns] {20n:1} 0.6 held] pointer_errors
+} -result {0}
+
+test held-rotated {a run away from unit 0 counts with the pointer held, not rotating} -body {
+    set patterns [concat [lrepeat 4 {0 0 0 0}] [lrepeat 100 {1 1 1 0}]]
+    lset patterns 50 {0 1 1 1}
+    lset patterns 70 {1 1 0 1}
+    set held [dc_codes::figures [write_held $patterns] {20n:3} 0.6 held]
+    list [dict get $held pointer_errors] [dict exists $held rotation_errors] [dc_codes::rotation_errors [lrange $patterns 4 end]]
+} -result {2 0 97}
+
+test held-bad-mode {an unknown pointer mode fails} -body {
+    dc_codes::figures [write_held [lrepeat 100 {1 0 0 0}]] {20n:1} 0.6 fixed
+} -returnCodes error -result {'fixed' is no pointer mode}
+
 test pins-low {code 1 against -0.297 V at the pins is -0.5 % of full scale} -body {
     set codes [concat [repeat_code 0 4] [repeat_code 1 100]]
     write_codes $data [rotating $codes]
@@ -216,8 +241,9 @@ test command-line {the command line prints figures and fails on bad input} -body
     set script [file join [file dirname [info script]] .. benches dc_codes.tcl]
     set good [exec tclsh $script $data steps 20n:1]
     set bad [catch {exec tclsh $script $data steps 20n} message]
-    list [lindex [split $good \n] end] $bad
-} -result {{rotation_errors = 0} 1}
+    set held [exec tclsh $script [write_held [lrepeat 100 {1 0 0 0}]] held 0.6 20n:1]
+    list [lindex [split $good \n] end] $bad [lindex [split $held \n] end]
+} -result {{rotation_errors = 0} 1 {pointer_errors = 0}}
 
 file delete $data
 set failed $tcltest::numTests(Failed)

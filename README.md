@@ -51,7 +51,8 @@ before, which was not traced.
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
 | function_typical | 2 % FS | 0.11 % (mean codes 2.000, 1.016, 2.984 against 2, 1.013, 2.987 from the pins) | tt | met |
-| dc_transfer | 2 % FS | 1.44 % at ff_cold; 1.06 % ss_hot, 0.69 % ss_cold, 0.90 % ff_hot | all five | met |
+| dc_transfer | 2 % FS | 1.44 % at ff_cold; 1.06 % ss_hot, 0.69 % ss_cold, 0.90 % ff_hot, with DWA_EN high | all five | met with DWA_EN high |
+| dc_transfer_nodwa (own row, DWA_EN low) | 2 % FS | 2.25 % (mean codes 0.969 and 3.031 against 1.014 and 2.986 from the pins) | ss_cold | not met, pending |
 | rotation errors in the DC runs | 0 | 3 at ff_cold, 0 at the other four | all five | listed, pending |
 | power | 13 mW | 5.73 mW | tt | met |
 | reference_settling | 0.25 LSB | 0.242 LSB, extracted channel and ladder | ss_hot | met |
@@ -66,6 +67,14 @@ before, which was not traced.
 | logic_reset | 0 unknown outputs | 0 | Icarus | met |
 | model_agreement, model_sndr, model_sfdr | | | | model not built, pending |
 | logic_bench and the flow's timing rows | | | | not built, pending |
+
+The dc_transfer_nodwa figure comes from `signoff sim signoff/tourdwa.toml
+modulator_dc_nodwa --corner ss_cold` on this revision (schematic transistors
+with the extracted channel and ladder), not from the CI run above. With
+DWA_EN low the DC transfer at ss_cold fails: the loop no longer idles on
+codes 1 and 3, and the DAC's -3.77 % full-scale error at ss_cold reaches the
+mean codes. That deck holds the input at zero for 500 ns after PD release and
+then at -0.5 and +0.5 of full scale for 96 clocks each.
 
 The DC deck takes the inputs in the order 0, -0.5 and +0.5 of full scale, each
 for 32 settling clocks and 64 measured ones, so that the DAC units cancel
