@@ -14,7 +14,7 @@ vref vref_src 0 0.3
 rref vref_src vref 1k
 cref vref 0 100n
 
-xbias vref pd ib1 ib2 ilad pbias nbias vcm1 vdd_bias 0 bias
+xbias vref pd ib1 ib2 ilad pbias nbias pcas ncas vcm1 vdd_bias 0 bias
 
 * Amplifier bias pins as their diode-connected PMOS
 vm1 ib1_pin ib1 0
@@ -27,10 +27,10 @@ vml ilad ilad_pin 0
 xlad ilad_pin tap0 tap1 tap2 tap3 vcmr 0 ladder
 
 * Four DAC units at the 0.40 V virtual grounds, unit 0 measured
-xu0 vdd 0 outp0 outn0 pbias nbias pd vdd 0 dac_unit
-xu1 vdd 0 vg vg pbias nbias pd vdd 0 dac_unit
-xu2 vdd 0 vg vg pbias nbias pd vdd 0 dac_unit
-xu3 vdd 0 vg vg pbias nbias pd vdd 0 dac_unit
+xu0 vdd 0 outp0 outn0 pbias nbias pcas ncas pd vdd 0 dac_unit
+xu1 vdd 0 vg vg pbias nbias pcas ncas pd vdd 0 dac_unit
+xu2 vdd 0 vg vg pbias nbias pcas ncas pd vdd 0 dac_unit
+xu3 vdd 0 vg vg pbias nbias pcas ncas pd vdd 0 dac_unit
 vp0 outp0 0 0.4
 vn0 outn0 0 0.4
 vg vg 0 0.4

@@ -17,7 +17,7 @@ vclk clk_source 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
 rclk clk_source clk 50
 
 * bias, ladder and clocks as at the top level
-xbias vref pd ib1 ib2 ilad pbias nbias vcm1 vdd 0 bias
+xbias vref pd ib1 ib2 ilad pbias nbias pcas ncas vcm1 vdd 0 bias
 xladder ilad tap0 tap1 tap2 tap3 vcmr 0 ladder
 xclock clk pd cka ckb lea leb clk_logic vsw vdd 0 clock_gen
 cclk clk_logic 0 5f

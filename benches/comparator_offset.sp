@@ -7,7 +7,7 @@ vpd pd 0 0
 vref_source vref_source 0 0.3
 rref vref_source vref 1k
 cref vref 0 100n
-xbias vref pd ib1 ib2 ilad pbias nbias vcm1 vdd 0 bias
+xbias vref pd ib1 ib2 ilad pbias nbias pcas ncas vcm1 vdd 0 bias
 xladder ilad tap0 tap1 tap2 tap3 vcmr 0 ladder
 xload1 ib1 ib1 vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1
 xload2 ib2 ib2 vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1

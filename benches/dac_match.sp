@@ -7,7 +7,7 @@ vpd pd 0 0
 vref vref_src 0 0.3
 rref vref_src vref 1k
 cref vref 0 100n
-xbias vref pd ib1 ib2 ilad pbias nbias vcm1 vdd 0 bias
+xbias vref pd ib1 ib2 ilad pbias nbias pcas ncas vcm1 vdd 0 bias
 xota1 ib1 ib1 vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1
 xota2 ib2 ib2 vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1
 xlad ilad tap0 tap1 tap2 tap3 vcmr 0 ladder
@@ -20,10 +20,10 @@ rd d_src d 500
 rdb db_src db 500
 
 * Four units into the 0.40 V virtual grounds
-xu0 d db outp0 outn0 pbias nbias pd vdd 0 dac_unit
-xu1 d db outp1 outn1 pbias nbias pd vdd 0 dac_unit
-xu2 d db outp2 outn2 pbias nbias pd vdd 0 dac_unit
-xu3 d db outp3 outn3 pbias nbias pd vdd 0 dac_unit
+xu0 d db outp0 outn0 pbias nbias pcas ncas pd vdd 0 dac_unit
+xu1 d db outp1 outn1 pbias nbias pcas ncas pd vdd 0 dac_unit
+xu2 d db outp2 outn2 pbias nbias pcas ncas pd vdd 0 dac_unit
+xu3 d db outp3 outn3 pbias nbias pcas ncas pd vdd 0 dac_unit
 vp0 outp0 0 0.4
 vn0 outn0 0 0.4
 vp1 outp1 0 0.4

@@ -7,7 +7,7 @@ vpd pd 0 0
 vref_source vref_source 0 0.3
 rref vref_source vref 1k
 cref vref 0 100n
-xbias vref pd ib1 ib2 ilad pbias nbias vcm1 vdd 0 bias
+xbias vref pd ib1 ib2 ilad pbias nbias pcas ncas vcm1 vdd 0 bias
 xladder ilad tap0 tap1 tap2 tap3 vcmr 0 ladder
 xload1 ib1 ib1 vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xload2 ib2 ib2 vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u
@@ -138,10 +138,10 @@ cpin3 d3 0 5f
 * DAC units into the first integrator's virtual grounds, held at 0.40 V
 * The measuring sources short the 40 fF of wiring, so OTA1's own impedance at
 * its virtual ground is not part of this bench.
-xdac0 d0 db0 vgn vgp pbias nbias pd vdd 0 dac_unit
-xdac1 d1 db1 vgn vgp pbias nbias pd vdd 0 dac_unit
-xdac2 d2 db2 vgn vgp pbias nbias pd vdd 0 dac_unit
-xdac3 d3 db3 vgn vgp pbias nbias pd vdd 0 dac_unit
+xdac0 d0 db0 vgn vgp pbias nbias pcas ncas pd vdd 0 dac_unit
+xdac1 d1 db1 vgn vgp pbias nbias pcas ncas pd vdd 0 dac_unit
+xdac2 d2 db2 vgn vgp pbias nbias pcas ncas pd vdd 0 dac_unit
+xdac3 d3 db3 vgn vgp pbias nbias pcas ncas pd vdd 0 dac_unit
 vmgn vgn 0 0.4
 vmgp vgp 0 0.4
 cwgp vgp 0 40f

@@ -25,7 +25,7 @@ vpd_bias pd_bias_source 0 0
 rpd_bias pd_bias_source pd_bias 1k
 
 * bias block, with the amplifiers' bias diodes on ib1 and ib2
-xbias vref pd_bias ib1 ib2 ilad pbias nbias vcm1 vdd 0 bias
+xbias vref pd_bias ib1 ib2 ilad pbias nbias pcas ncas vcm1 vdd 0 bias
 xota1_pin ib1 ib1 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=1 m=1
 xota2_pin ib2 ib2 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=1 m=1
 
@@ -253,10 +253,10 @@ xcmfb_pin vdd vcmr vdd vdd sg13_lv_pmos w=40u l=0.25u ng=4 m=1
 
 * DAC units into OTA1's virtual ground, held at 0.40 V through 100 ohm and
 * C1's 1.42 pF, with the top level's wire loads
-xdac0 d0 db0 vgn vgp pbias nbias pd_bias vdd 0 dac_unit
-xdac1 d1 db1 vgn vgp pbias nbias pd_bias vdd 0 dac_unit
-xdac2 d2 db2 vgn vgp pbias nbias pd_bias vdd 0 dac_unit
-xdac3 d3 db3 vgn vgp pbias nbias pd_bias vdd 0 dac_unit
+xdac0 d0 db0 vgn vgp pbias nbias pcas ncas pd_bias vdd 0 dac_unit
+xdac1 d1 db1 vgn vgp pbias nbias pcas ncas pd_bias vdd 0 dac_unit
+xdac2 d2 db2 vgn vgp pbias nbias pcas ncas pd_bias vdd 0 dac_unit
+xdac3 d3 db3 vgn vgp pbias nbias pcas ncas pd_bias vdd 0 dac_unit
 vvg vg 0 0.4
 rvgp vg vgp 100
 rvgn vg vgn 100

@@ -11,7 +11,7 @@ rpd pd_source pd 1k
 vref_source vref_source 0 0.3
 rref vref_source vref 1k
 cref vref 0 100n
-xbias vref pd ib1 ib2 ilad pbias nbias vcm1 vdd 0 bias
+xbias vref pd ib1 ib2 ilad pbias nbias pcas ncas vcm1 vdd 0 bias
 xladder ilad tap0 tap1 tap2 tap3 vcmr 0 ladder
 
 * Loop filter with its virtual grounds and V2 held, for R_in and R_res
@@ -30,10 +30,10 @@ xlf vinp vinn vgp vgn lo lo lo lo lo lo lo lo v2p v2n vcm1 vcmr ib1 ib2 pd vdd 0
 
 * Four DAC units into 0.40 V, two at each code
 vhi hi 0 {vdd}
-xu0 hi 0 outp0 outn0 pbias nbias pd vdd 0 dac_unit
-xu1 hi 0 outp1 outn1 pbias nbias pd vdd 0 dac_unit
-xu2 0 hi outp2 outn2 pbias nbias pd vdd 0 dac_unit
-xu3 0 hi outp3 outn3 pbias nbias pd vdd 0 dac_unit
+xu0 hi 0 outp0 outn0 pbias nbias pcas ncas pd vdd 0 dac_unit
+xu1 hi 0 outp1 outn1 pbias nbias pcas ncas pd vdd 0 dac_unit
+xu2 0 hi outp2 outn2 pbias nbias pcas ncas pd vdd 0 dac_unit
+xu3 0 hi outp3 outn3 pbias nbias pcas ncas pd vdd 0 dac_unit
 vp0 outp0 0 0.4
 vn0 outn0 0 0.4
 vp1 outp1 0 0.4

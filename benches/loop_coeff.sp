@@ -9,7 +9,7 @@ vpd pd 0 0
 vref_source vref_source 0 0.3
 rref vref_source vref 1k
 cref vref 0 100n
-xbias vref pd ib1 ib2 ilad pbias nbias vcm1 vdd 0 bias
+xbias vref pd ib1 ib2 ilad pbias nbias pcas ncas vcm1 vdd 0 bias
 xladder ilad tap0 tap1 tap2 tap3 vcmr 0 ladder
 
 * Differential input about 0.40 V through the source resistance
@@ -29,10 +29,10 @@ vlo lo_src 0 0
 rlo lo_src lo 500
 
 * DAC at code 2, its wiring estimated at 40 fF
-xdac0 d0 db0 vgn vgp pbias nbias pd vdd 0 dac_unit
-xdac1 hi lo vgn vgp pbias nbias pd vdd 0 dac_unit
-xdac2 lo hi vgn vgp pbias nbias pd vdd 0 dac_unit
-xdac3 lo hi vgn vgp pbias nbias pd vdd 0 dac_unit
+xdac0 d0 db0 vgn vgp pbias nbias pcas ncas pd vdd 0 dac_unit
+xdac1 hi lo vgn vgp pbias nbias pcas ncas pd vdd 0 dac_unit
+xdac2 lo hi vgn vgp pbias nbias pcas ncas pd vdd 0 dac_unit
+xdac3 lo hi vgn vgp pbias nbias pcas ncas pd vdd 0 dac_unit
 cdacp vgp 0 40f
 cdacn vgn 0 40f
 

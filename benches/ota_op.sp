@@ -12,7 +12,7 @@ vpd pd 0 0
 vref_source vref_source 0 0.3
 rref vref_source vref 1k
 cref vref 0 100n
-xbias vref pd ib1 ib2 ilad pbias nbias vcm1 vdd 0 bias
+xbias vref pd ib1 ib2 ilad pbias nbias pcas ncas vcm1 vdd 0 bias
 xladder ilad tap0 tap1 tap2 tap3 vcmr 0 ladder
 
 * Differential input about 0.40 V through the source resistance
@@ -38,10 +38,10 @@ vp1n v1n o1n dc 0 ac 0
 vg2 g2cm 0 0.4
 ev2 v2cm 0 vcmr 0 1
 xnetwork1 vinp vinn vgp vgn v1p v1n g2cm g2cm v2cm v2cm hi lo hi lo lo hi lo hi 0 filter_network
-xdac0 hi lo vgn vgp pbias nbias pd vdd 0 dac_unit
-xdac1 hi lo vgn vgp pbias nbias pd vdd 0 dac_unit
-xdac2 lo hi vgn vgp pbias nbias pd vdd 0 dac_unit
-xdac3 lo hi vgn vgp pbias nbias pd vdd 0 dac_unit
+xdac0 hi lo vgn vgp pbias nbias pcas ncas pd vdd 0 dac_unit
+xdac1 hi lo vgn vgp pbias nbias pcas ncas pd vdd 0 dac_unit
+xdac2 lo hi vgn vgp pbias nbias pcas ncas pd vdd 0 dac_unit
+xdac3 lo hi vgn vgp pbias nbias pcas ncas pd vdd 0 dac_unit
 cdacp vgp 0 40f
 cdacn vgn 0 40f
 cw1p v1p 0 20f

@@ -30,7 +30,7 @@ vpd_bias pd_bias_source 0 0
 rpd_bias pd_bias_source pd_bias 1k
 
 * bias block feeding the ladder and OTA2, OTA1's bias pin as its diode
-xbias vref pd_bias ib1 ib2 ilad pbias nbias vcm1 vdd 0 bias
+xbias vref pd_bias ib1 ib2 ilad pbias nbias pcas ncas vcm1 vdd 0 bias
 xota1_pin ib1 ib1 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=1 m=1
 cwib1 ib1 0 20f
 cwib2 ib2 0 20f

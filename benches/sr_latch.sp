@@ -7,7 +7,7 @@ vpd pd 0 0
 vref_source vref_source 0 0.3
 rref vref_source vref 1k
 cref vref 0 100n
-xbias vref pd ib1 ib2 ilad pbias nbias vcm1 vdd 0 bias
+xbias vref pd ib1 ib2 ilad pbias nbias pcas ncas vcm1 vdd 0 bias
 xladder ilad tap0 tap1 tap2 tap3 tap 0 ladder
 xload1 ib1 ib1 vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1
 xload2 ib2 ib2 vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1
@@ -31,7 +31,7 @@ xcompb inp inn tap tap ckb b_p b_n vsw 0 strongarm
 xlatch a_p a_n b_p b_n d db vsw 0 sr_latch
 
 * Loads: DAC unit switches, C_eld, logic input and 20 fF of wiring each
-xunit d db dacp dacn pbias nbias pd vdd 0 dac_unit
+xunit d db dacp dacn pbias nbias pcas ncas pd vdd 0 dac_unit
 vdacp dacp 0 0.4
 vdacn dacn 0 0.4
 cd d 0 35f

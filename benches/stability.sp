@@ -8,7 +8,7 @@ vpd pd 0 0
 * Bias block and ladder
 * The reference is stiff here so that its AC drive reaches the V-to-I loop.
 vref vref 0 dc 0.3 ac 0
-xbias vref pd ib1 ib2 ilad pbias nbias vcm1 vdd 0 bias
+xbias vref pd ib1 ib2 ilad pbias nbias pcas ncas vcm1 vdd 0 bias
 xladder ilad tap0 tap1 tap2 tap3 vcmr 0 ladder
 
 * Inputs at the common mode through the source resistance
@@ -36,10 +36,10 @@ ip2n v2n 0 dc 0 ac 0
 xnetwork vinp vinn vgp vgn v1p v1n g2p g2n v2p v2n hi lo hi lo lo hi lo hi 0 filter_network
 
 * DAC at code 2, its wiring estimated at 40 fF
-xdac0 hi lo vgn vgp pbias nbias pd vdd 0 dac_unit
-xdac1 hi lo vgn vgp pbias nbias pd vdd 0 dac_unit
-xdac2 lo hi vgn vgp pbias nbias pd vdd 0 dac_unit
-xdac3 lo hi vgn vgp pbias nbias pd vdd 0 dac_unit
+xdac0 hi lo vgn vgp pbias nbias pcas ncas pd vdd 0 dac_unit
+xdac1 hi lo vgn vgp pbias nbias pcas ncas pd vdd 0 dac_unit
+xdac2 lo hi vgn vgp pbias nbias pcas ncas pd vdd 0 dac_unit
+xdac3 lo hi vgn vgp pbias nbias pcas ncas pd vdd 0 dac_unit
 cdacp vgp 0 40f
 cdacn vgn 0 40f
 

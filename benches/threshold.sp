@@ -12,7 +12,7 @@ rpd pd0 pd 1k
 vref_source vref_source 0 0.3
 rref vref_source vref 1k
 cref vref 0 100n
-xbias vref pd ib1 ib2 iin pbias nbias vcm1 vdd 0 bias
+xbias vref pd ib1 ib2 iin pbias nbias pcas ncas vcm1 vdd 0 bias
 xload1 ib1 ib1 vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1
 xload2 ib2 ib2 vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1
 xladder iin tap0 tap1 tap2 tap3 vcmr 0 ladder

@@ -3,16 +3,16 @@
 .subckt tourdwa vdd vss vinp vinn vref clk pd dwa_en code0 code1 code2
 
 * references and bias
-xbias vref pd ib1 ib2 ilad pbias nbias vcm1 vdd vss bias
+xbias vref pd ib1 ib2 ilad pbias nbias pcas ncas vcm1 vdd vss bias
 
 * loop filter
 xfilter vinp vinn vgp vgn d0 db0 d1 db1 d2 db2 d3 db3 v2p v2n vcm1 vcmr ib1 ib2 pd vdd vss loop_filter
 
 * feedback DAC, a high code pulls current out of vgp
-xdac0 d0 db0 vgn vgp pbias nbias pd vdd vss dac_unit
-xdac1 d1 db1 vgn vgp pbias nbias pd vdd vss dac_unit
-xdac2 d2 db2 vgn vgp pbias nbias pd vdd vss dac_unit
-xdac3 d3 db3 vgn vgp pbias nbias pd vdd vss dac_unit
+xdac0 d0 db0 vgn vgp pbias nbias pcas ncas pd vdd vss dac_unit
+xdac1 d1 db1 vgn vgp pbias nbias pcas ncas pd vdd vss dac_unit
+xdac2 d2 db2 vgn vgp pbias nbias pcas ncas pd vdd vss dac_unit
+xdac3 d3 db3 vgn vgp pbias nbias pcas ncas pd vdd vss dac_unit
 
 * quantizer and clocks
 xquantizer v2p v2n ilad vcmr cka ckb lea leb pd sel0 sel1 sel2 sel3 d0 db0 d1 db1 d2 db2 d3 db3 vsw vss quantizer

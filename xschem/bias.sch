@@ -12,9 +12,11 @@ C {iopin.sym} 370 -200 0 0 {name=p103 lab=ib2}
 C {iopin.sym} 480 -200 0 0 {name=p104 lab=ilad}
 C {iopin.sym} 590 -200 0 0 {name=p105 lab=pbias}
 C {iopin.sym} 700 -200 0 0 {name=p106 lab=nbias}
-C {opin.sym} 810 -200 0 0 {name=p107 lab=vcm1}
-C {iopin.sym} 920 -200 0 0 {name=p108 lab=vdd}
-C {iopin.sym} 1030 -200 0 0 {name=p109 lab=vss}
+C {iopin.sym} 810 -200 0 0 {name=p110 lab=pcas}
+C {iopin.sym} 920 -200 0 0 {name=p111 lab=ncas}
+C {opin.sym} 1030 -200 0 0 {name=p107 lab=vcm1}
+C {iopin.sym} 1140 -200 0 0 {name=p108 lab=vdd}
+C {iopin.sym} 1250 -200 0 0 {name=p109 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 100 0 0 {name=M1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 130 0 1 {name=l1 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 80 100 0 0 {name=l2 sig_type=std_logic lab=pd}
@@ -33,18 +35,18 @@ C {lab_pin.sym} 600 100 0 0 {name=l10 sig_type=std_logic lab=g}
 C {lab_pin.sym} 640 70 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 640 100 0 1 {name=l12 sig_type=std_logic lab=vdd}
 T {L=1u, moderate overdrive, unit of the g mirrors} 560 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 100 0 0 {name=M4 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 100 0 0 {name=M4 l=2u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 70 0 1 {name=l13 sig_type=std_logic lab=g}
 C {lab_pin.sym} 860 100 0 0 {name=l14 sig_type=std_logic lab=ao}
 C {lab_pin.sym} 900 130 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 900 100 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {same current density as the amplifier load} 820 150 0 0 0.2 0.2 {}
+T {length and current density of the amplifier load, so its gate sits at the load diode and the amplifier has no offset} 820 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1140 100 0 0 {name=M5 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1160 130 0 1 {name=l17 sig_type=std_logic lab=x}
+C {lab_pin.sym} 1160 130 0 1 {name=l17 sig_type=std_logic lab=x5}
 C {lab_pin.sym} 1120 100 0 0 {name=l18 sig_type=std_logic lab=g}
 C {lab_pin.sym} 1160 70 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1160 100 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {same as M3, feeds R_ref} 1080 150 0 0 0.2 0.2 {}
+T {same as M3, feeds R_ref through the cascode M50} 1080 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 320 0 0 {name=M6 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 350 0 1 {name=l27 sig_type=std_logic lab=t}
 C {lab_pin.sym} 600 320 0 0 {name=l28 sig_type=std_logic lab=g}
@@ -109,26 +111,26 @@ C {lab_pin.sym} 80 760 0 0 {name=l66 sig_type=std_logic lab=sd}
 C {lab_pin.sym} 120 730 0 1 {name=l67 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 760 0 1 {name=l68 sig_type=std_logic lab=vdd}
 T {charges the compensation cap until g carries current, gate at VDD after} 40 810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 760 0 0 {name=M14 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 790 0 1 {name=l69 sig_type=std_logic lab=nbias}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 760 0 0 {name=M14 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 790 0 1 {name=l69 sig_type=std_logic lab=x14}
 C {lab_pin.sym} 340 760 0 0 {name=l70 sig_type=std_logic lab=g}
 C {lab_pin.sym} 380 730 0 1 {name=l71 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 760 0 1 {name=l72 sig_type=std_logic lab=vdd}
-T {same as M3} 300 810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 760 0 0 {name=M15 l=10u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 730 0 1 {name=l73 sig_type=std_logic lab=nbias}
+T {twice M5, so nbias charges fast after PD release} 300 810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 760 0 0 {name=M15 l=10u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 730 0 1 {name=l73 sig_type=std_logic lab=nd1}
 C {lab_pin.sym} 600 760 0 0 {name=l74 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 640 790 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 640 760 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {copy of the DAC unit sink} 560 810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 760 0 0 {name=M16 l=10u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 900 730 0 1 {name=l77 sig_type=std_logic lab=pbias}
+T {twice the DAC unit sink, for M14} 560 810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 760 0 0 {name=M16 l=10u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 730 0 1 {name=l77 sig_type=std_logic lab=nd2}
 C {lab_pin.sym} 860 760 0 0 {name=l78 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 900 790 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 900 760 0 1 {name=l80 sig_type=std_logic lab=vss}
 T {copy of the DAC unit sink} 820 810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1140 760 0 0 {name=M17 l=5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1160 790 0 1 {name=l81 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 1160 790 0 1 {name=l81 sig_type=std_logic lab=pd1}
 C {lab_pin.sym} 1120 760 0 0 {name=l82 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1160 730 0 1 {name=l83 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1160 760 0 1 {name=l84 sig_type=std_logic lab=vdd}
@@ -499,3 +501,69 @@ C {lab_pin.sym} 1380 3900 0 0 {name=l1221 sig_type=std_logic lab=sc}
 C {lab_pin.sym} 1420 3930 0 1 {name=l1222 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 3900 0 1 {name=l1223 sig_type=std_logic lab=vss}
 T {static inverter, minimum size} 1340 3950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 4200 0 0 {name=M50 l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1160 4230 0 1 {name=l1224 sig_type=std_logic lab=x}
+C {lab_pin.sym} 1120 4200 0 0 {name=l1225 sig_type=std_logic lab=pcas}
+C {lab_pin.sym} 1160 4170 0 1 {name=l1226 sig_type=std_logic lab=x5}
+C {lab_pin.sym} 1160 4200 0 1 {name=l1227 sig_type=std_logic lab=vdd}
+T {cascode, holds M5 at the drain voltage of M14} 1080 4250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 4200 0 0 {name=M51 l=1u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 4230 0 1 {name=l1228 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 340 4200 0 0 {name=l1229 sig_type=std_logic lab=pcas}
+C {lab_pin.sym} 380 4170 0 1 {name=l1230 sig_type=std_logic lab=x14}
+C {lab_pin.sym} 380 4200 0 1 {name=l1231 sig_type=std_logic lab=vdd}
+T {cascode, twice M50} 300 4250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 4200 0 0 {name=M41 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 4170 0 1 {name=l1232 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 600 4200 0 0 {name=l1233 sig_type=std_logic lab=ncas}
+C {lab_pin.sym} 640 4230 0 1 {name=l1234 sig_type=std_logic lab=nd1}
+C {lab_pin.sym} 640 4200 0 1 {name=l1235 sig_type=std_logic lab=vss}
+T {cascode diode, holds M15 at the DAC sinks drain voltage} 560 4250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 4200 0 0 {name=M42 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 4170 0 1 {name=l1236 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 860 4200 0 0 {name=l1237 sig_type=std_logic lab=ncas}
+C {lab_pin.sym} 900 4230 0 1 {name=l1238 sig_type=std_logic lab=nd2}
+C {lab_pin.sym} 900 4200 0 1 {name=l1239 sig_type=std_logic lab=vss}
+T {cascode, same as the DAC unit sink cascode} 820 4250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 4200 0 0 {name=M43 l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 4230 0 1 {name=l1240 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 1380 4200 0 0 {name=l1241 sig_type=std_logic lab=pcas}
+C {lab_pin.sym} 1420 4170 0 1 {name=l1242 sig_type=std_logic lab=pd1}
+C {lab_pin.sym} 1420 4200 0 1 {name=l1243 sig_type=std_logic lab=vdd}
+T {cascode diode, holds M17 at the DAC sources drain voltage} 1340 4250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 4420 0 0 {name=M44 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 4450 0 1 {name=l1244 sig_type=std_logic lab=ncas}
+C {lab_pin.sym} 80 4420 0 0 {name=l1245 sig_type=std_logic lab=g}
+C {lab_pin.sym} 120 4390 0 1 {name=l1246 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 120 4420 0 1 {name=l1247 sig_type=std_logic lab=vdd}
+T {same as M3, feeds the ncas diode} 40 4470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 4420 0 0 {name=M45 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 4390 0 1 {name=l1248 sig_type=std_logic lab=ncas}
+C {lab_pin.sym} 340 4420 0 0 {name=l1249 sig_type=std_logic lab=ncas}
+C {lab_pin.sym} 380 4450 0 1 {name=l1250 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 4420 0 1 {name=l1251 sig_type=std_logic lab=vss}
+T {narrow, sets ncas a saturation voltage above the cascodes gate voltage} 300 4470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 4420 0 0 {name=M46 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 4390 0 1 {name=l1252 sig_type=std_logic lab=pcas}
+C {lab_pin.sym} 600 4420 0 0 {name=l1253 sig_type=std_logic lab=nib}
+C {lab_pin.sym} 640 4450 0 1 {name=l1254 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 640 4420 0 1 {name=l1255 sig_type=std_logic lab=vss}
+T {same as M19, draws the pcas diode current} 560 4470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 4420 0 0 {name=M47 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 900 4450 0 1 {name=l1256 sig_type=std_logic lab=pcas}
+C {lab_pin.sym} 860 4420 0 0 {name=l1257 sig_type=std_logic lab=pcas}
+C {lab_pin.sym} 900 4390 0 1 {name=l1258 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 900 4420 0 1 {name=l1259 sig_type=std_logic lab=vdd}
+T {narrow, sets pcas a saturation voltage below the cascodes gate voltage} 820 4470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 4420 0 0 {name=M48 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1160 4390 0 1 {name=l1260 sig_type=std_logic lab=ncas}
+C {lab_pin.sym} 1120 4420 0 0 {name=l1261 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1160 4450 0 1 {name=l1262 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1160 4420 0 1 {name=l1263 sig_type=std_logic lab=vss}
+T {holds the cascodes off in power-down} 1080 4470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 4420 0 0 {name=M49 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 4450 0 1 {name=l1264 sig_type=std_logic lab=pcas}
+C {lab_pin.sym} 1380 4420 0 0 {name=l1265 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 1420 4390 0 1 {name=l1266 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1420 4420 0 1 {name=l1267 sig_type=std_logic lab=vdd}
+T {holds the cascodes off in power-down} 1340 4470 0 0 0.2 0.2 {}

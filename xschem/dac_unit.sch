@@ -11,11 +11,13 @@ C {iopin.sym} 260 -200 0 0 {name=p102 lab=outp}
 C {iopin.sym} 370 -200 0 0 {name=p103 lab=outn}
 C {ipin.sym} 480 -200 0 0 {name=p104 lab=pbias}
 C {ipin.sym} 590 -200 0 0 {name=p105 lab=nbias}
-C {ipin.sym} 700 -200 0 0 {name=p106 lab=pd}
-C {iopin.sym} 810 -200 0 0 {name=p107 lab=vdd}
-C {iopin.sym} 920 -200 0 0 {name=p108 lab=vss}
+C {ipin.sym} 700 -200 0 0 {name=p109 lab=pcas}
+C {ipin.sym} 810 -200 0 0 {name=p110 lab=ncas}
+C {ipin.sym} 920 -200 0 0 {name=p106 lab=pd}
+C {iopin.sym} 1030 -200 0 0 {name=p107 lab=vdd}
+C {iopin.sym} 1140 -200 0 0 {name=p108 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 100 0 0 {name=M1 l=5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 130 0 1 {name=l1 sig_type=std_logic lab=src}
+C {lab_pin.sym} 120 130 0 1 {name=l1 sig_type=std_logic lab=sd1}
 C {lab_pin.sym} 80 100 0 0 {name=l2 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 120 70 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 100 0 1 {name=l4 sig_type=std_logic lab=vdd}
@@ -32,12 +34,12 @@ C {lab_pin.sym} 600 100 0 0 {name=l10 sig_type=std_logic lab=d}
 C {lab_pin.sym} 640 70 0 1 {name=l11 sig_type=std_logic lab=src}
 C {lab_pin.sym} 640 100 0 1 {name=l12 sig_type=std_logic lab=src}
 T {small for low charge injection, body on source for headroom} 560 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 100 0 0 {name=M4 l=10u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 900 70 0 1 {name=l13 sig_type=std_logic lab=snk}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 100 0 0 {name=M4 l=10u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 70 0 1 {name=l13 sig_type=std_logic lab=nd1}
 C {lab_pin.sym} 860 100 0 0 {name=l14 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 900 130 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 900 100 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {80 um2 for 0.4 % matching} 820 150 0 0 0.2 0.2 {}
+T {120 um2 for 0.4 % matching, wide for saturation under the cascode} 820 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 100 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 70 0 1 {name=l17 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1120 100 0 0 {name=l18 sig_type=std_logic lab=d}
@@ -80,3 +82,15 @@ C {lab_pin.sym} 1120 320 0 0 {name=l201 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1160 350 0 1 {name=l202 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1160 320 0 1 {name=l203 sig_type=std_logic lab=vss}
 T {minimum size, holds the sink node low while off} 1080 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 540 0 0 {name=M12 l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 570 0 1 {name=l204 sig_type=std_logic lab=src}
+C {lab_pin.sym} 80 540 0 0 {name=l205 sig_type=std_logic lab=pcas}
+C {lab_pin.sym} 120 510 0 1 {name=l206 sig_type=std_logic lab=sd1}
+C {lab_pin.sym} 120 540 0 1 {name=l207 sig_type=std_logic lab=vdd}
+T {cascode, holds M1's drain at its bias leg's level} 40 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 540 0 0 {name=M13 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 510 0 1 {name=l208 sig_type=std_logic lab=snk}
+C {lab_pin.sym} 340 540 0 0 {name=l209 sig_type=std_logic lab=ncas}
+C {lab_pin.sym} 380 570 0 1 {name=l210 sig_type=std_logic lab=nd1}
+C {lab_pin.sym} 380 540 0 1 {name=l211 sig_type=std_logic lab=vss}
+T {cascode, holds M4's drain at its bias leg's level} 300 590 0 0 0.2 0.2 {}
