@@ -118,58 +118,56 @@ last line is the DAC full scale at the pins against its design value.
      - 0.98679
      - 0.98185
    * - DAC source against I_ref
-     - 0.9979
-     - 0.9792
-     - 0.9572
-     - 1.0238
-     - 1.0157
+     - 1.0008
+     - 0.9991
+     - 0.9972
+     - 1.0035
+     - 1.0018
    * - DAC sink against I_ref
-     - 0.9803
-     - 0.9779
-     - 0.9634
-     - 0.9863
-     - 0.9818
+     - 0.9994
+     - 0.9984
+     - 0.9984
+     - 0.9995
+     - 0.9995
    * - I_ref against the copy that sets I_u
-     - 1.0111
-     - 1.0219
-     - 1.0414
-     - 0.9950
-     - 1.0013
+     - 0.9999
+     - 1.0012
+     - 1.0022
+     - 0.9985
+     - 0.9993
    * - V-to-I, VREF/V(x)
-     - 0.9936
-     - 0.9949
-     - 0.9971
-     - 0.9889
-     - 0.9918
+     - 0.9995
+     - 1.0009
+     - 1.0012
+     - 0.9982
+     - 0.9986
    * - Resonator, 1/(1 + g)
-     - 0.9802
-     - 0.9809
+     - 0.9799
      - 0.9808
-     - 0.9797
-     - 0.9795
+     - 0.9808
+     - 0.9791
+     - 0.9789
    * - Gain from a 100 ohm source
-     - 0.9913
-     - 1.0074
-     - 1.0248
-     - 0.9706
-     - 0.9746
+     - 0.9859
+     - 0.9929
+     - 0.9904
+     - 0.9826
+     - 0.9787
    * - Full scale at the pins against design
-     - -0.48 %
-     - -1.73 %
-     - -3.77 %
-     - +1.67 %
-     - +0.75 %
+     - +0.07 %
+     - -0.29 %
+     - -0.43 %
+     - +0.43 %
+     - +0.32 %
 
-The terms come from the previous revision's runs. With this revision's bias
-block, whose start-up device no longer leaks into the V-to-I amplifier, the
-clean-clone CI run reads the last line as -0.48 % at tt, -1.73 % at ss_hot,
--3.77 % at ss_cold, +1.63 % at ff_hot and +0.69 % at ff_cold; the other terms
-were not tabulated again. The DAC mirrors copy at drain voltages up to 0.15 V
-away from their diodes, which leaves full scale within 0.5 % of its design
-value at tt only. In the present revision's CI run the measured mean codes
-at tt sit within one code in 64 of what these terms predict (1.016 and 2.984
-against 1.013 and 2.987 from the pins), the resolution of a 64-clock mean near
-a quantizer level.
+The terms come from the clean-clone CI run of this revision. Every DAC source
+and sink sits under a cascode, and the bias legs that set pbias and nbias are
+cascode diodes with the same cascodes, so each mirror copies at its diode's
+drain voltage whatever the virtual ground does. The V-to-I device and its copy
+are cascoded the same way, and the V-to-I amplifier's output device sits at
+its load's current density, which keeps R_ref within 0.6 mV of VREF. The
+largest remaining terms are the DAC source copy (-0.28 % at ss_cold,
++0.35 % at ff_hot) and the amplifier's residual offset (0.12 to 0.18 %).
 
 Results
 -------
@@ -187,71 +185,71 @@ several.
      - Limit
      - Where
    * - DC transfer error, 0, -0.5, +0.5 of full scale
-     - 0.11 % of full scale
+     - 0.89 % of full scale
      - 2 %
      - tt
    * - DC transfer error over the corners, DWA_EN high
-     - 0.11 % (tt) to 1.44 % (ff_cold)
+     - 0.89 % (tt) to 1.68 % (ff_hot)
      - 2 %
      - all five
    * - DC transfer error, DWA_EN low, -0.5 and +0.5 of full scale
-     - 2.25 % of full scale (``signoff sim``, not the CI run)
+     - 0.69 % of full scale
      - 2 %
-     - ss_cold (not met)
+     - ss_cold
    * - Pointer rotation errors in the DC runs
-     - 3 (ff_cold), 0 (tt, ss_hot, ss_cold, ff_hot)
+     - 1 (ff_cold), 0 (tt, ss_hot, ss_cold, ff_hot)
      - 0
      - not met
    * - Supply power at 200 MS/s
-     - 5.73 mW
+     - 5.88 mW
      - 13 mW
      - tt
    * - Power-down current, clock stopped, logic pins included
-     - 0.93 uA
+     - 0.91 uA
      - 5 uA
      - ff_hot
    * - Reference error at the sampling edge and through the decision, extracted channel and ladder
-     - 0.242 LSB (0.241 LSB at ss_cold)
+     - 0.241 LSB (0.241 LSB at ss_cold)
      - 0.25 LSB
      - ss_hot
    * - Bias currents 0.5 us after power-down release
-     - 0.046 % from final
+     - 0.006 % from final
      - 5 %
      - ss_cold
    * - Bias start and regulation, V(R_ref) against VREF
-     - 1.95 %, 3.25 mV (3.75 mV at the crossed corners)
-     - 5 %, 5 mV
+     - 0.59 %, 0.55 mV (1.21 mV at the crossed corners)
+     - 5 %, 1.5 mV (5 mV at the crossed corners)
      - worst corner
    * - Phase margin, OTA1 and OTA2 differential loops
-     - 57.3 and 96.5 deg
+     - 56.9 and 96.7 deg
      - 45 deg
      - worst corner
    * - Phase margin, common-mode loops
-     - 60.1 and 64.2 deg
+     - 60.2 and 64.3 deg
      - 45 deg
      - worst corner
    * - Phase margin, bias V-to-I loop
-     - 55.3 deg
+     - 55.6 deg
      - 45 deg
      - worst corner
    * - OTA tail headroom
-     - 58.8 mV
+     - 54.5 mV
      - 50 mV
      - ss_cold
    * - OTA output swing per side
-     - 274.5 mV
+     - 282.3 mV
      - 250 mV
-     - ff_cold (283.0 mV at ss_cold, 265.3 mV at ff_hot_low)
+     - ff_cold (292.5 mV at ss_cold, 269.9 mV at ff_hot_low)
    * - OTA1 offset referred to the input, sigma of 30 samples
-     - 0.169 % of full scale
+     - 0.186 % of full scale
      - 0.2 %
      - tt
    * - OTA power, loaded gain-bandwidth
-     - 2.37 mW, 680 MHz
+     - 2.42 mW, 692 MHz
      - 3 mW, 600 MHz
      - tt
    * - Loop coefficients first, kd, ks, k0, g
-     - 1.002, 0.796, 1.284, 0.298, 0.0196
+     - 1.003, 0.796, 1.285, 0.298, 0.0197
      - within 3 % of 1, 0.80, 1.29, 0.30, 0.02
      - tt
    * - Reference switch on-resistance
@@ -259,11 +257,11 @@ several.
      - 5 kohm
      - ss_hot
    * - Comparator threshold error against tap difference, extracted channel
-     - 2.61 % (2.22 % at ff_hot_low)
+     - 2.54 % (2.19 % at ff_hot_low)
      - 5 %
      - ff_cold
    * - Comparator offset, sigma of 30 samples
-     - 8.69 mV
+     - 7.25 mV
      - 10 mV
      - tt
    * - CKA against CKB skew
@@ -279,21 +277,22 @@ several.
      - 20 mV
      - ff_hot
    * - DAC unit current, spread of one unit against four (sigma, 30 samples)
-     - 9.96 uA, 0.161 %
+     - 10.01 uA, 0.147 %
      - 9 to 11 uA, 0.26 %
      - tt
    * - DAC full scale against its design value
-     - -3.77 % to +1.63 %
+     - -0.43 % to +0.43 %
      - 0.5 %
-     - ss_cold, ff_hot (not met)
+     - ss_cold, ff_hot
    * - DAC full scale, sigma of 30 samples
-     - 1.67 %
+     - 1.57 %
      - 0.3 %
      - tt (not met)
 
-OTA1's input offset rose from 0.106 % in the previous revision's run,
-which had half the output sink width and the earlier bias block; which of the
-two changes moved it was not run apart.
+OTA1's input offset sits 7 % under its limit and the tail headroom at ss_cold
+9 % over its floor. With the bias block before the cascoded legs they read
+0.169 % and 58.8 mV; which of the bias block's changes moved them was not
+run apart.
 
 Integrator swing
 ----------------
@@ -301,15 +300,16 @@ Integrator swing
 ``make swing`` runs the whole modulator with a -3 dBFS sine at 1.5625 MHz at
 ff_cold, where R_in C1 is smallest, and reads the extremes of V1 and V2 over
 two signal periods once the loop has settled (520 to 1800 ns). Its run on
-this revision's amplifier, bias block and extracted channel, with the select
-latch enables on a 0.5 um delay chain (0.6 um now), kept V1 within 240 mV of
-its 0.40 V common mode, inside OTA1's measured swing of 274.5 mV per side. V2
+the present amplifier and extracted channel, with the bias block before its
+cascoded legs and the select latch enables on a 0.5 um delay chain (0.6 um
+now), kept V1 within 240 mV of
+its 0.40 V common mode, inside OTA1's measured swing of 282.3 mV per side. V2
 swung 354 mV per side about the ladder centre and came within 19 mV of
 ground (339 mV in the first 400 ns), beyond the linear swing of the same
 amplifier cell. Whether the loop loses SNDR there is not known yet; the model
 must clip y at the measured swing and show it. Read over the start as well
-(120 to 1400 ns), the same target gave 261 and 444 mV per side on this
-revision's amplifier, and 245 and 404 mV before OTA1's output sink was
+(120 to 1400 ns), the same target gave 261 and 444 mV per side on the
+present amplifier, and 245 and 404 mV before OTA1's output sink was
 widened.
 
 Drawn blocks
@@ -355,16 +355,21 @@ output trims were derived again from the extracted thresholds.
 Known limitations
 -----------------
 
-The DAC full scale tracks R_in within 0.5 % at tt only, and spreads with a
-sigma of 1.67 % in mismatch. The reference error at ss_hot and ss_cold sits
-within 0.01 LSB of its limit once the NOR latch's delay is counted, because a
+With DWA_EN high the DC transfer reads 1.68 % of full scale at ff_hot and
+1.65 % at ss_cold against 2 %, with the mean codes 2 to 3 codes in 64 nearer
+mid-scale than the ideal at every corner, while the full scale sits within
+0.43 % of its design value. With DWA_EN low the same inputs read 0.12 % at
+ff_hot (``signoff sim`` of ``modulator_dc_nodwa``) and 0.69 % at ss_cold (the
+CI run). The cause was not traced. The DAC full scale spreads with a sigma of
+1.57 % in mismatch. The reference error at ss_hot and ss_cold sits within
+0.01 LSB of its limit once the NOR latch's delay is counted, because a
 comparator at 5 % overdrive and its latch take up to 1.3 ns (ss_hot) and
 1.6 ns (ss_cold) to settle a code line, against the plan's 0.5 ns. Each DAC
 edge follows that decision time, which the model must assess once it is
 built. At ff_cold V2 swings beyond OTA2's linear range with a -3 dBFS sine.
-The DC run at ff_cold counts three rotation errors. The ones traced in an
+The DC run at ff_cold counts one rotation error. The ones traced in an
 earlier run at ff_cold came from a select line that the co-simulated pointer
-left high after its outputs stepped through partial counts; these three were
-not traced. At the crossed corners the OTA tail headroom reads 34 mV at ss_fastrc_cold
+left high after its outputs stepped through partial counts; this one was not
+traced. At the crossed corners the OTA tail headroom reads 34 mV at ss_fastrc_cold
 and the thresholds 6.9 % at ff_slowrc_hot (see the README). These items are
 on the pending list.

@@ -154,11 +154,8 @@ findings carry on the numbering above.
      - The DAC mirrors ran 0.15 V away from their diodes' drain voltage, so
        full scale moved from 0.961 (ss_cold) to 1.014 (ff_hot) of R_in.
      - blocks ``dc_transfer`` at ss_cold
-     - Not fixed yet. A replica bias that held the DAC sources and sinks at
-       0.40 V reached 0.2 % at every corner but did not start reliably and was
-       taken out. Full scale is now within 0.5 % at tt only (-3.8 % at
-       ss_cold, +1.7 % at ff_hot).
-     - ``full_scale`` at every corner (``full_scale_tracking``, pending)
+     - Mended with RF24.
+     - ``full_scale`` at every corner (``full_scale_tracking``)
    * - RF15
      - Full scale spread with a sigma of 1.64 % over 30 samples, from the V-to-I
        amplifier's offset and the copy mirrors, and no bench saw it.
@@ -210,13 +207,10 @@ findings carry on the numbering above.
      - One DC run took 75 to 90 minutes a corner and CI 95 minutes on 8 cores.
      - blocks CI on a small machine
      - ``reltol=1e-3 method=gear xtrtol=3`` for the block configurations.
-       The whole-circuit configuration adds KLU and keeps ngspice's usual
-       ``trtol`` of 7 with ``xtrtol=7``. On the circuit with RF21 mended the
-       DC deck converged with them at all five corners (the deck that takes
-       its zero input first after a 5 mV tie-break at its start) and the
-       start-up deck at ss_cold, and the DC deck's first 500 ns at tt took 272 s against
-       526 s. On the first cut, ``xtrtol=7`` had stopped the DC deck at
-       ff_hot and the start-up deck at ss_cold with 'timestep too small'.
+       The whole-circuit configuration adds KLU and uses ``xtrtol=5``, because
+       ``xtrtol=7`` stopped the DC deck at ff_hot with 'timestep too small'
+       while the bias started. The DC deck takes its zero input first, after
+       a 5 mV tie-break at its start.
      - bench times printed by ``make test``
    * - RF21
      - The select latches had no reset, so an operating point could come up
@@ -243,20 +237,11 @@ findings carry on the numbering above.
        noise-shaped record.
      - model (not yet run)
    * - RF24
-     - The DAC full scale read -3.77 % at ss_cold and +1.67 % at ff_hot
-       (``full_scale``), because the DAC mirrors copy at drain voltages up to
-       0.3 V away from their diodes and the V-to-I amplifier carries a
-       systematic offset. The DC deck reads 0.69 % at ss_cold only because the
-       loop idles on codes 1 and 3 at -0.5 and +0.5 of full scale; at inputs
-       where the codes are busy the same circuit read up to 2.35 %.
+     - The DAC full scale sat 3.77 % low at ss_cold, so with DWA_EN low the
+       DC transfer read 2.25 % against 2 %.
      - blocks ``dc_transfer`` at ss_cold
-     - Not mended yet. Cascodes over every DAC source and sink, with
-       cascode diodes in the bias legs, held the full scale within 0.43 % at
-       the five corners, but the whole-circuit DC deck then stopped at ff_hot
-       or ran past its time-out at ff_cold (``full_scale_tracking`` in the
-       pending list). Replica trim loops did not start within 0.5 us.
-     - ``full_scale_tracking`` at the five corners; ``bias_startup``;
-       ``dc_transfer``
+     - Cascodes on every DAC source and sink, cascode diodes in the bias legs.
+     - ``full_scale_tracking`` and ``dc_transfer_nodwa``
    * - RF25
      - Channel B's select latch passes the pointer that still holds B's own
        code until A's decision reaches D, so B's reference lines move twice,

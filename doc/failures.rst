@@ -433,11 +433,13 @@ Third harmonic from the comparators' decision time under TI-RDWA
    C_eld grown from 9.5 to 13.9 fF for the longer loop delay, was tried in
    the top level. There ``make sine`` read 54.3 dB at ss_hot with TI-RDWA on
    (third harmonic -71.0 dBc) and 56.3 dB with it off, and 60.5 dB at tt
-   with it on (third harmonic -91.3 dBc) and 61.1 dB with it off. It is not
-   in the top level yet, because the DC deck at
-   ss_cold then read 2.25 % of full scale against 2 %: the loop no longer
-   idles on code 1 at -0.5 of full scale, so the DAC's -3.77 % full-scale
-   error at ss_cold reaches the mean codes.
+   with it on (third harmonic -91.3 dBc) and 61.1 dB with it off. It was
+   kept out of the top level, because the DC deck at ss_cold then read 2.25 %
+   of full scale against 2 %: the loop no longer idled on code 1 at -0.5 of
+   full scale, so the DAC's -3.77 % full-scale error at ss_cold reached the
+   mean codes. That error is mended by the cascoded mirrors below, and the
+   latches stay out until their retiming edge holds against the real V2
+   (``dac_retime_source`` in the pending list).
 
 DAC mirrors trimmed by replica loops that settled too slowly
    The full-scale error of the DAC comes from its mirrors, which copy at drain
@@ -450,7 +452,7 @@ DAC mirrors trimmed by replica loops that settled too slowly
    corners, with the bias start-up still met and the loop's phase margin 62 to
    73 deg. Alone, that change moves the full scale to -4.14 % at ss_cold and
    -1.03 % at tt, because the offset had partly cancelled the mirror error,
-   so it waits for the mirror fix below.
+   so it went in together with the cascoded mirrors below.
 
    For the mirrors, the V-to-I device was moved onto an rsil string whose top
    sits at 0.40 V (four thirds of VREF), and two trim loops held replicas of a
@@ -487,19 +489,30 @@ DAC full scale set by the mirrors' drain voltages
    with the bias settled within 0.6 % at 0.5 us after PD release
    (``full_scale`` and ``bias_start`` on the schematic). Together
    with the V-to-I amplifier's offset fix above, R_ref sits within 0.6 mV of
-   VREF at the five corners. The clean-clone CI run with these mirrors met
-   every block row, but its DC deck at ff_hot stopped during the bias start
-   (the next entry), and with ``xtrtol=5`` the DC deck at ff_cold ran past its
-   40-minute time-out. The mirrors are therefore not in the design yet.
+   VREF at the five corners. The mirrors were taken out once more after the
+   DC deck stopped at ff_hot (the next entry), and are now in the design.
 
 DC deck stopped at ff_hot during the bias start
-   With the cascoded DAC mirrors, the clean-clone CI run's DC deck at ff_hot
-   stopped 11 ns after PD release with 'timestep too small' at a comparator's
-   clock node, under ``reltol=1e-3 method=gear xtrtol=7 klu``. The same deck
-   ran through with ``xtrtol=5`` or with ``reltol=5e-4``, and ``xtrtol=5``
-   cost 8 % more time on the first 200 ns at tt against 17 % for the tighter
-   reltol. With ``xtrtol=5`` the clean-clone CI run then read the DC
-   transfer within 0.87 to 1.68 % of full scale at tt, ss_hot, ss_cold and
-   ff_hot with no rotation errors, but the DC deck at ff_cold did not finish
-   within its 40 minutes, with two other simulations running beside CI.
-   Not mended.
+   With the cascoded DAC mirrors, the DC deck at ff_hot stopped 11 ns after
+   PD release with 'timestep too small' at a comparator's clock node, under
+   ``reltol=1e-3 method=gear xtrtol=7 klu``. The ladder had almost no current
+   yet, so every reference line sat at one level, and the comparators of
+   channel A regenerated from a near balance, their two internal nodes within
+   20 mV of each other when the run stopped. The circuit is not at fault. The
+   whole-circuit configuration and the sine records now use ``xtrtol=5``,
+   with which the DC deck ran through at ff_hot (820 s) and ff_cold (869 s)
+   in ``signoff sim`` on this revision. A clean-clone CI run with the same
+   option had stopped the DC deck at ff_cold at its 40-minute time-out, with
+   two other simulations running beside it, on a machine where that deck
+   took about twice as long.
+
+DC transfer at ss_cold hidden by the rotating pointer
+   With DWA_EN high the DC deck read 0.69 % of full scale at ss_cold, because
+   the loop idled on codes 1 and 3 at -0.5 and +0.5 of full scale and the
+   DAC's -3.77 % full-scale error stayed in the first integrator. A DC deck
+   with DWA_EN low (``modulator_dc_nodwa``), at zero input for 500 ns after
+   PD release and then at -0.5 and +0.5 of full scale for 96 clocks each,
+   read 2.25 % on that circuit (mean codes 0.969 and 3.031 against 1.014 and
+   2.986 from the pins). With the cascoded mirrors, whose full scale sits
+   0.43 % under its design value at ss_cold, the same deck reads 0.69 %. Its
+   row ``dc_transfer_nodwa`` runs in CI at ss_cold.

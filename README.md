@@ -38,56 +38,53 @@ that contains them simulates their extraction (capacitance only) inside
 schematic transistors of the other blocks.
 
 All figures in this table come from one clean-clone `bash .ci/run` of this
-revision, with `reltol=1e-3 method=gear xtrtol=7 klu` for the whole circuit
+revision, with `reltol=1e-3 method=gear xtrtol=5 klu` for the whole circuit
 (`signoff/tourdwa.toml`) and `reltol=1e-3 method=gear xtrtol=3` for the block
 configurations. A figure with a corner is the worst over the corners that its
-row names. That run took 17.9 minutes on 8 cores, and its bench times add up
-to 110 minutes (fault reruns included). The clean-clone run of the present
-revision, whose whole-circuit decks are the same, read the same figures but
-took 38 minutes side by side and 249 CPU-minutes of benches, with nothing
-else running. Each DC deck took about 32 CPU-minutes against about 15
-before, which was not traced.
+row names. That run took 22.9 minutes on 8 cores with nothing else running,
+and its bench times add up to 117 minutes (fault reruns included). Each DC
+deck took 13 to 18 minutes.
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
-| function_typical | 2 % FS | 0.11 % (mean codes 2.000, 1.016, 2.984 against 2, 1.013, 2.987 from the pins) | tt | met |
-| dc_transfer | 2 % FS | 1.44 % at ff_cold; 1.06 % ss_hot, 0.69 % ss_cold, 0.90 % ff_hot, with DWA_EN high | all five | met with DWA_EN high |
-| dc_transfer_nodwa (own row, DWA_EN low) | 2 % FS | 2.25 % (mean codes 0.969 and 3.031 against 1.014 and 2.986 from the pins) | ss_cold | not met, pending |
-| rotation errors in the DC runs | 0 | 3 at ff_cold, 0 at the other four | all five | listed, pending |
-| power | 13 mW | 5.73 mW | tt | met |
-| reference_settling | 0.25 LSB | 0.242 LSB, extracted channel and ladder | ss_hot | met |
-| startup_bias | 5 % | 0.046 % | ss_cold | met |
+| function_typical | 2 % FS | 0.89 % (mean codes 2.000, 1.031, 2.969 against 2, 1.013, 2.987 from the pins) | tt | met |
+| dc_transfer | 2 % FS | 1.68 % at ff_hot; 0.89 % tt, 1.06 % ss_hot, 1.65 % ss_cold, 1.44 % ff_cold | all five | met, thin margin (`dc_transfer_margin` in the pending list) |
+| dc_transfer_nodwa (own row, DWA_EN low) | 2 % FS | 0.69 % (mean codes 1.000 and 3.000 against 1.014 and 2.986 from the pins) | ss_cold | met |
+| rotation errors in the DC runs | 0 | 1 at ff_cold, 0 at the other four | all five | listed, pending |
+| power | 13 mW | 5.88 mW | tt | met |
+| reference_settling | 0.25 LSB | 0.241 LSB, extracted channel and ladder | ss_hot | met |
+| startup_bias | 5 % | 0.006 % | ss_cold | met |
 | startup_codes | 0 end codes | 0 | ss_cold | met |
-| powerdown_current | 5 uA | 0.93 uA, the logic's select lines included | ff_hot | met |
-| ota1_stability, ota2_stability | 45 deg | 57.3 and 96.5 deg | all five | met |
-| cmfb1_stability, cmfb2_stability | 45 deg | 60.1 and 64.2 deg | all five | met |
-| bias_stability | 45 deg | 55.3 deg | all five | met |
-| bias_startup | 5 % | 1.95 % | all five | met |
-| bias_regulation (own row) | 5 mV | 3.25 mV | all five | met |
+| powerdown_current | 5 uA | 0.91 uA, the logic's select lines included | ff_hot | met |
+| ota1_stability, ota2_stability | 45 deg | 56.9 and 96.7 deg | all five | met |
+| cmfb1_stability, cmfb2_stability | 45 deg | 60.2 and 64.3 deg | all five | met |
+| bias_stability | 45 deg | 55.6 deg | all five | met |
+| bias_startup | 5 % | 0.59 % | all five | met |
+| bias_regulation (own row) | 1.5 mV | 0.55 mV | all five | met |
 | logic_reset | 0 unknown outputs | 0 | Icarus | met |
 | model_agreement, model_sndr, model_sfdr | | | | model not built, pending |
 | logic_bench and the flow's timing rows | | | | not built, pending |
 
-The dc_transfer_nodwa figure comes from `signoff sim signoff/tourdwa.toml
-modulator_dc_nodwa --corner ss_cold` on this revision (schematic transistors
-with the extracted channel and ladder), not from the CI run above. With
-DWA_EN low the DC transfer at ss_cold fails: the loop no longer idles on
-codes 1 and 3, and the DAC's -3.77 % full-scale error at ss_cold reaches the
-mean codes. That deck holds the input at zero for 500 ns after PD release and
-then at -0.5 and +0.5 of full scale for 96 clocks each.
-
 The DC deck takes the inputs in the order 0, -0.5 and +0.5 of full scale, each
 for 32 settling clocks and 64 measured ones, so that the DAC units cancel
 while their bias settles after power-down release. Power in the DC runs is
-3.75 mW at ss_hot, 4.83 mW at ss_cold, 6.64 mW at ff_hot and 8.68 mW at
+3.85 mW at ss_hot, 5.00 mW at ss_cold, 6.77 mW at ff_hot and 8.91 mW at
 ff_cold. The rotation errors that were traced in an earlier run at ff_cold
 came from a select line that the co-simulated logic left high after its
 outputs stepped through partial counts, not from the comparators (see
-`doc/failures.rst`); the three of this run were not traced. The reference
+`doc/failures.rst`); the one of this run was not traced. The reference
 figure counts each decision where the NOR latch's code line holds it, and the
 select lines move 1.5 ns of logic after the slowest one; a comparator at 5 %
-overdrive and its latch take up to 1.29 ns there, so the figure sits 0.008 LSB
-under its limit (0.241 LSB at ss_cold in `signoff/blocks.toml`). Thermal noise
+overdrive and its latch take up to 1.29 ns there, so the figure sits 0.009 LSB
+under its limit (0.241 LSB at ss_cold in `signoff/blocks.toml`).
+
+The second DC deck, `modulator_dc_nodwa`, holds DWA_EN low, so the pointer
+stays at 0. It holds the input at zero for 500 ns after PD release and then at
+-0.5 and +0.5 of full scale for 96 clocks each, and runs at ss_cold, where the
+DAC full scale sits furthest from its design value (-0.43 %). A 64-clock mean
+moves in steps of one code in 64, 0.78 % of full scale. With that full scale
+the long-run mean code at -0.5 of full scale is about 1.010 against the ideal
+1.014, so a window reads 1.000 or 1.016 (0.69 % or 0.09 %). Thermal noise
 is not simulated in any of these runs. The block rows of `signoff/blocks.toml`
 and the drawn blocks' own rows are in `doc/datasheet.rst`. Rows that are not
 met yet, and parts not built yet, are listed in `signoff/pending`, which CI
@@ -96,21 +93,24 @@ prints.
 ### Sine
 
 No sine has been run through this top level with `make sine`. A review run
-of it read an SNDR of 44.7 dB at tt and 39.0 dB at ss_hot with TI-RDWA on,
+of the previous top level, whose DAC mirrors had no cascodes, read an SNDR of
+44.7 dB at tt and 39.0 dB at ss_hot with TI-RDWA on,
 from a third harmonic that the comparators' decision time puts on the DAC
 edges under rotation (see `doc/failures.rst`). Retiming latches between the
 NOR latches and the DAC units (`dac_latch`, `dac_clock`), tried in the top
 level, gave 54.3 dB at ss_hot in `make sine` with TI-RDWA on (56.3 dB with it
 off) and 60.5 dB at tt (61.1 dB with it off), schematic transistors with the extracted channel
-and ladder. They are not in the top level yet, because the DC transfer at
-ss_cold then missed its row, and the pending list's `sine_sndr` row gives the
-figures.
+and ladder, also on the previous DAC mirrors. They are not in the top level
+yet, because their retiming edge has not been shown to hold against the real
+V2 at every corner (`dac_retime_source` in the pending list). The pending
+list's `sine_sndr` row gives the figures.
 
 ### Crossed corners
 
 Each block's shortest bench was run once at four crossings that the
-specification's ranges allow, with `make crossed` on this revision's circuits,
-before the clock generator's deck took its 10 ps step limit (schematic
+specification's ranges allow, with `make crossed` on the circuits before the
+DAC mirrors and bias legs were cascoded and before the clock generator's deck
+took its 10 ps step limit (schematic
 transistors, with the extracted ladder and channel where a bench holds them).
 These corners are not part of the five of the specification. The cases that
 missed before and are mended now run in CI as rows of `signoff/blocks.toml`
@@ -131,7 +131,7 @@ start within 0.76 %, switch on-resistance at most 1.97 kohm, no latch
 errors, CKA to CKB skew at most 0.54 ps, header drop at most 15.0 mV and each
 select-latch enable low at least 1.35 ns before its own channel samples.
 Thresholds read 4.03 % at ss_fastrc_cold. In the first run of `make crossed`,
-before the changes of this revision, the bias loop sat 30 and 16 mV off VREF
+before the bias start-up and OTA sink changes, the bias loop sat 30 and 16 mV off VREF
 at ff_slowrc_hot and ss_cold_high, because its start-up device stayed partly
 on at 1.32 V, the OTA swing read 243 and 247 mV at ff_hot_low and
 ss_fastrc_cold, and the threshold deck stopped with 'timestep too small' at
