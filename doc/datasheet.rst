@@ -204,7 +204,10 @@ several.
      - 5.88 mW
      - 13 mW
      - tt
-   * - Power-down current, clock stopped, logic pins included
+   * - Power-down current, clock stopped, logic pins included, once the
+       clock generator's switched supply has decayed (entered from a running
+       state with the clock stopped low, the input pins first draw current
+       from the input source for some microseconds)
      - 0.91 uA
      - 5 uA
      - ff_hot

@@ -55,14 +55,15 @@ deck took 13 to 18 minutes.
 | reference_settling | 0.25 LSB | 0.241 LSB, extracted channel and ladder | ss_hot | met |
 | startup_bias | 5 % | 0.006 % | ss_cold | met |
 | startup_codes | 0 end codes | 0 | ss_cold | met |
-| powerdown_current | 5 uA | 0.91 uA, the logic's select lines included | ff_hot | met |
+| powerdown_current | 5 uA | 0.91 uA, the logic's select lines included, once the clock generator's switched supply has decayed; entered from a running state with the clock stopped low, the input pins first draw current from the input source for some microseconds | ff_hot | met |
 | ota1_stability, ota2_stability | 45 deg | 56.9 and 96.7 deg | all five | met |
 | cmfb1_stability, cmfb2_stability | 45 deg | 60.2 and 64.3 deg | all five | met |
 | bias_stability | 45 deg | 55.6 deg | all five | met |
 | bias_startup | 5 % | 0.59 % | all five | met |
 | bias_regulation (own row) | 1.5 mV | 0.55 mV | all five | met |
 | logic_reset | 0 unknown outputs | 0 | Icarus | met |
-| model_agreement, model_sndr, model_sfdr | | | | model not built, pending |
+| model_agreement | 1.5 % FS | | | model not built, pending |
+| model_sndr, model_sfdr | 52 dB, 66 dB | model not built; the transistor circuit already misses both, with 44.7 dB SNDR at tt and 39.0 dB at ss_hot and a third harmonic of -45 and -40 dBc (review run of the previous top level, see Sine) | | pending |
 | logic_bench and the flow's timing rows | | | | not built, pending |
 
 The DC deck takes the inputs in the order 0, -0.5 and +0.5 of full scale, each
@@ -164,6 +165,12 @@ corners. These three are too long for CI, and their results are recorded here
 and in the datasheet.
 `signoff sim signoff/tourdwa.toml BENCH --corner tt` runs one bench at one corner
 while you design.
+
+Run the top level with the co-simulated pointer as the DC decks run it, with
+the options of `signoff/tourdwa.toml` and the 0.1 ns step of
+`benches/dc_body.spice`. The co-simulated pointer cannot take back a time
+step that ngspice rejects, and with a 10 ps maximum step (reltol tightened to
+1e-4) the top level was seen to stop with 'timestep too small' at ss_hot.
 
 ## Layout of the repository
 
