@@ -515,4 +515,7 @@ DC transfer at ss_cold hidden by the rotating pointer
    read 2.25 % on that circuit (mean codes 0.969 and 3.031 against 1.014 and
    2.986 from the pins). With the cascoded mirrors, whose full scale sits
    0.43 % under its design value at ss_cold, the same deck reads 0.69 %. Its
-   row ``dc_transfer_nodwa`` runs in CI at ss_cold.
+   row ``dc_transfer_nodwa`` runs in CI at ss_cold. Its mean codes there are
+   exactly 1.000 and 3.000, so the loop still idles at these inputs and the
+   row shows a full-scale error only once it exceeds about one code in 64;
+   ``full_scale`` remains the bench that measures the gain itself.
