@@ -52,8 +52,21 @@ $(BUILD)/gds/ladder.gds: $(wildcard layout/lib/ladder_*.tcl) layout/lib/ladder_e
 doc/ladder.png: $(BUILD)/gds/ladder.gds layout/lib/ladder_render.py
 	$(LAYOUT_PYTHON) layout/lib/ladder_render.py $< $@
 
-# pointer logic for co-simulation
-logic: $(BUILD)/logic/pointer.vvp
+# pointer logic for co-simulation, and the same RTL on the kit's cells for the
+# deck that needs a fine time step, where the co-simulation cannot roll back
+CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+logic: $(BUILD)/logic/pointer.vvp $(BUILD)/logic/pointer_cells.spice
+
+CELL_LIB := $(CELLS)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+SYNTH := read_verilog -sv rtl/pointer.sv; synth -top pointer -flatten; dfflibmap -liberty $(CELL_LIB); abc -liberty $(CELL_LIB)
+SYNTH += ; hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; opt_clean -purge
+
+$(BUILD)/logic/pointer.json: rtl/pointer.sv
+	@mkdir -p $(@D)
+	yosys -q -l $(@D)/pointer_synth.log -p '$(SYNTH); write_json $@' >/dev/null
+
+$(BUILD)/logic/pointer_cells.spice: $(BUILD)/logic/pointer.json rtl/cells_to_spice.tcl
+	tclsh rtl/cells_to_spice.tcl $< $(CELLS)/spice/sg13g2_stdcell.spice pointer $@
 
 $(BUILD)/logic/pointer.vvp: rtl/pointer.sv rtl/pointer_cosim.sv
 	@mkdir -p $(@D)

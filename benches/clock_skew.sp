@@ -26,19 +26,36 @@ xcb1 inp inn tap tap ckb b1p b1n vsw 0 strongarm
 xcb2 inp inn tap tap ckb b2p b2n vsw 0 strongarm
 xcb3 inp inn tap tap ckb b3p b3n vsw 0 strongarm
 
-* Output latches, each loaded by its DAC unit, C_eld, logic and wiring
+* Output latches, each loaded by its retiming latch, logic pin and wiring
 xl0 a0p a0n b0p b0n d0 db0 vsw 0 sr_latch
 xl1 a1p a1n b1p b1n d1 db1 vsw 0 sr_latch
 xl2 a2p a2n b2p b2n d2 db2 vsw 0 sr_latch
 xl3 a3p a3n b3p b3n d3 db3 vsw 0 sr_latch
-cd0 d0 0 40f
-cd1 d1 0 40f
-cd2 d2 0 40f
-cd3 d3 0 40f
-cdb0 db0 0 35f
-cdb1 db1 0 35f
-cdb2 db2 0 35f
-cdb3 db3 0 35f
+cd0 d0 0 25f
+cd1 d1 0 25f
+cd2 d2 0 25f
+cd3 d3 0 25f
+cdb0 db0 0 20f
+cdb1 db1 0 20f
+cdb2 db2 0 20f
+cdb3 db3 0 20f
+
+* Retiming clock and latches, each unit line loaded by its DAC switches, C_eld and wiring
+xdacclock clk_logic pd ckr ckrb vsw 0 dac_clock
+xr0 d0 db0 ckr ckrb q0 qb0 vsw 0 dac_latch
+xr1 d1 db1 ckr ckrb q1 qb1 vsw 0 dac_latch
+xr2 d2 db2 ckr ckrb q2 qb2 vsw 0 dac_latch
+xr3 d3 db3 ckr ckrb q3 qb3 vsw 0 dac_latch
+cq0 q0 0 45f
+cq1 q1 0 45f
+cq2 q2 0 45f
+cq3 q3 0 45f
+cqb0 qb0 0 45f
+cqb1 qb1 0 45f
+cqb2 qb2 0 45f
+cqb3 qb3 0 45f
+cckr ckr 0 30f
+cckrb ckrb 0 30f
 
 * Wiring on the clock lines, select latch enables and logic clock
 ccka cka 0 30f

@@ -185,6 +185,113 @@ proc dc_codes::ideal_from_pins {names rows timed_patterns step full_scale} {
     return [expr {2.0 + 2.0 * $sum / [llength $window] / $full_scale}]
 }
 
+# index of the first row at or after a time
+proc dc_codes::row_at {rows time} {
+    set low 0
+    set high [expr {[llength $rows] - 1}]
+    if {[lindex $rows $high 0] < $time} { return [llength $rows] }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $rows $middle 0] < $time} { set low $middle } else { set high $middle }
+    }
+    return [expr {[lindex $rows $low 0] >= $time ? $low : $high}]
+}
+
+# time that one column spends above a threshold from lo to hi, and the times
+# at which it crosses the threshold there, with each crossing interpolated
+proc dc_codes::time_above {rows index threshold lo hi} {
+    if {$lo <= [lindex $rows 0 0] || $hi >= [lindex $rows end 0]} {
+        error "the window from $lo to $hi does not lie inside the data"
+    }
+    set first [expr {max(0, [row_at $rows $lo] - 1)}]
+    set above 0.0
+    set crossings {}
+    set previous [lindex $rows $first]
+    foreach row [lrange $rows [expr {$first + 1}] end] {
+        set t0 [lindex $previous 0]
+        set t1 [lindex $row 0]
+        if {$t0 >= $hi} break
+        set v0 [lindex $previous $index]
+        set v1 [lindex $row $index]
+        set previous $row
+        if {$t1 <= $t0} continue
+        # the part of this interval above the threshold
+        if {$v0 > $threshold && $v1 > $threshold} {
+            set a $t0
+            set b $t1
+        } elseif {$v0 <= $threshold && $v1 <= $threshold} {
+            continue
+        } else {
+            set crossing [expr {$t0 + ($threshold - $v0) / ($v1 - $v0) * ($t1 - $t0)}]
+            if {$crossing >= $lo && $crossing < $hi} { lappend crossings $crossing }
+            if {$v1 > $threshold} {
+                set a $crossing
+                set b $t1
+            } else {
+                set a $t0
+                set b $crossing
+            }
+        }
+        set a [expr {max($a, $lo)}]
+        set b [expr {min($b, $hi)}]
+        if {$b > $a} { set above [expr {$above + $b - $a}] }
+    }
+    return [list $above $crossings]
+}
+
+# Mean number of units on over the measured clocks after a step, less the
+# mean code, in % of full scale (one code is 50 %). Each unit line (columns
+# u0 to u3) is the difference of the two lines that steer a DAC unit, and the
+# unit is taken as on while it is positive, where the unit's differential
+# current changes sign. The window runs over whole clock periods, from the
+# median delay of the unit edges after the first measured clock, so that a
+# delay common to every edge does not count and an edge that comes later or
+# earlier than the others counts its difference in time. A unit that turns on
+# early and off late therefore reads positive.
+proc dc_codes::unit_timing {names rows timed_patterns step} {
+    set clock_index [column $names clk]
+    set high 0.0
+    foreach row $rows { set high [expr {max($high, [lindex $row $clock_index])}] }
+    set threshold [expr {$high / 2.0}]
+    set unit_columns {}
+    foreach unit {0 1 2 3} { lappend unit_columns [column $names u$unit] }
+    set window [window_after $timed_patterns $step]
+    set edges [rising_edges $rows $clock_index $threshold]
+    set threshold 0.0
+    set start [lindex $window 0 0]
+    set position [lsearch -exact -real $edges $start]
+    set count [llength $window]
+    if {$position < 0 || $position + $count >= [llength $edges]} {
+        error "no clock edge after the window from $start"
+    }
+    set window_edges [lrange $edges $position [expr {$position + $count}]]
+    set end [lindex $window_edges end]
+
+    # delay of each unit edge after the clock edge before it
+    set delays {}
+    foreach index $unit_columns {
+        lassign [time_above $rows $index $threshold $start $end] above crossings
+        foreach crossing $crossings {
+            set k [expr {[lsearch -sorted -real -bisect $window_edges $crossing]}]
+            lappend delays [expr {$crossing - [lindex $window_edges $k]}]
+        }
+    }
+    set delay 0.0
+    if {[llength $delays] > 0} {
+        set delays [lsort -real $delays]
+        set delay [lindex $delays [expr {[llength $delays] / 2}]]
+    }
+
+    set on 0.0
+    foreach index $unit_columns {
+        set on [expr {$on + [lindex [time_above $rows $index $threshold [expr {$start + $delay}] [expr {$end + $delay}]] 0]}]
+    }
+    set codes 0
+    foreach item $window { incr codes [popcount [lindex $item 1]] }
+    set excess [expr {$on / ($end - $start) - double($codes) / $count}]
+    return [expr {$excess / 2.0 * 100.0}]
+}
+
 proc dc_codes::number {text} {
     if {![regexp {^([-+0-9.eE]+)([munp]?)$} $text -> value unit] || ![string is double -strict $value]} {
         error "'$text' is no time"
@@ -197,7 +304,8 @@ proc dc_codes::number {text} {
 # With a full scale, each ideal code comes from the input at the pins (column
 # vin, differential) instead, and the given code only names the figures. With
 # the pointer held, units that do not start at unit 0 are counted in place of
-# rotation errors.
+# rotation errors. Where the table holds the unit lines (u0 to u3), each
+# window also gives the units' on-time against its codes (unit_timing).
 proc dc_codes::figures {path steps {full_scale ""} {pointer rotating}} {
     if {$pointer ni {rotating held}} { error "'$pointer' is no pointer mode" }
     if {[llength $steps] == 0} { error "no steps given" }
@@ -217,6 +325,8 @@ proc dc_codes::figures {path steps {full_scale ""} {pointer rotating}} {
     set after_first [lrange $after_first $settle end]
     set figures [dict create]
     set worst 0.0
+    set worst_timing 0.0
+    set units [expr {[lsearch -exact $names u0] >= 0 || [lsearch -exact $names v(u0)] >= 0}]
     foreach step $steps {
         lassign [split $step :] time ideal
         if {![string is double -strict $ideal]} { error "'$step' has no ideal code" }
@@ -230,8 +340,14 @@ proc dc_codes::figures {path steps {full_scale ""} {pointer rotating}} {
         dict set figures mean_code_$label [format %.5f $mean]
         dict set figures error_code${label}_pct [format %.4f $error]
         set worst [expr {max($worst, abs($error))}]
+        if {$units} {
+            set timing [unit_timing $names $rows $timed [number $time]]
+            dict set figures unit_timing_code${label}_pct [format %.4f $timing]
+            set worst_timing [expr {max($worst_timing, abs($timing))}]
+        }
     }
     dict set figures error_pct [format %.4f $worst]
+    if {$units} { dict set figures unit_timing_pct [format %.4f $worst_timing] }
     if {$pointer eq "held"} {
         dict set figures pointer_errors [held_errors $after_first]
     } else {

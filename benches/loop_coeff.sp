@@ -60,7 +60,7 @@ ls2p s2p xlf.g2p 1e9
 rs2n v2p s2n 150k
 ls2n s2n xlf.g2n 1e9
 
-* Targets at tt: first_per_t 1, kd 0.80, ks 1.29, k0 0.30, g 0.02
+* Targets at tt: first_per_t 1, kd 0.80, ks 1.29, k0 0.44, g 0.02
 .control
 set num_threads=1
 save xlf.v1p xlf.v1n v2p v2n vinp vinn vdd

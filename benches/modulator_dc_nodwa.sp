@@ -1,8 +1,12 @@
 tourdwa DC transfer on transistors, TI-RDWA off
 
-* pointer held at 0, zero input for 500 ns from PD release
-.param dwa_on=0 first_step=520n
-.csparam stop_time=1482n
+* pointer held at 0, zero input for 500 ns from PD release, then -0.5 and
+* +0.5 of full scale
+.param pd_release=20n pd_res=1k kick=2.5m kick_end=80n
+.param dwa_on=0 first_step=520n first_level=-0.5 second_level=0.5
+.csparam stop_time=1486n
+.csparam max_step=0.1n
+.include $ROOT/spice/pointer_cosim.spice
 .include $ROOT/benches/dc_body.spice
 
 .end

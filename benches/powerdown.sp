@@ -3,6 +3,7 @@ tourdwa power-down current
 .include $ROOT/spice/loop_filter.spice
 .include $ROOT/spice/channel.spice
 .include $ROOT/spice/quantizer.spice
+.include $ROOT/spice/pointer_cosim.spice
 .include $ROOT/spice/tourdwa.spice
 
 xdut vdd 0 inp inn vref clk pd dwa_en code0 code1 code2 tourdwa
@@ -28,7 +29,7 @@ vdwa dwa_en 0 {vdd}
 
 .control
 set num_threads=1
-save i(vdd) @n.xdut.xclock.xmh.nsg13_hv_pmos[ids] @r.xdut.rsel0[i] @r.xdut.rsel1[i] @r.xdut.rsel2[i] @r.xdut.rsel3[i]
+save i(vdd) @n.xdut.xclock.xmh.nsg13_hv_pmos[ids] @r.xdut.xlogic.rsel0[i] @r.xdut.xlogic.rsel1[i] @r.xdut.xlogic.rsel2[i] @r.xdut.xlogic.rsel3[i]
 tran 1n 400n
 
 * supply current split at the header
@@ -37,10 +38,10 @@ meas tran header avg @n.xdut.xclock.xmh.nsg13_hv_pmos[ids] from=300n to=400n
 
 * Add what the logic's select outputs deliver through their drive resistors,
 * because a bridge output is an ideal source that i(vdd) does not see.
-meas tran sel0 avg @r.xdut.rsel0[i] from=300n to=400n
-meas tran sel1 avg @r.xdut.rsel1[i] from=300n to=400n
-meas tran sel2 avg @r.xdut.rsel2[i] from=300n to=400n
-meas tran sel3 avg @r.xdut.rsel3[i] from=300n to=400n
+meas tran sel0 avg @r.xdut.xlogic.rsel0[i] from=300n to=400n
+meas tran sel1 avg @r.xdut.xlogic.rsel1[i] from=300n to=400n
+meas tran sel2 avg @r.xdut.xlogic.rsel2[i] from=300n to=400n
+meas tran sel3 avg @r.xdut.xlogic.rsel3[i] from=300n to=400n
 let supply_ua = -supply * 1e6
 let switched_ua = abs(header) * 1e6
 let direct_ua = supply_ua - switched_ua

@@ -167,15 +167,15 @@ cw1 xq.tap1 0 20f
 cw2 xq.tap2 0 20f
 cw3 xq.tap3 0 20f
 
-* DAC switch gates, C_eld and logic pin on each code line
-cd0 d0 0 100f
-cdb0 db0 0 100f
-cd1 d1 0 100f
-cdb1 db1 0 100f
-cd2 d2 0 100f
-cdb2 db2 0 100f
-cd3 d3 0 100f
-cdb3 db3 0 100f
+* retiming latch gates, wiring and logic pin on each code line
+cd0 d0 0 30f
+cdb0 db0 0 25f
+cd1 d1 0 30f
+cdb1 db1 0 25f
+cd2 d2 0 30f
+cdb2 db2 0 25f
+cd3 d3 0 30f
+cdb3 db3 0 25f
 
 .save vdd clk cka ckb sel0 sel1 sel2 sel3 peven podd v1p v1n g2p g2n v2p v2n
 .save v(xq.tap0) v(xq.tap1) v(xq.tap2) v(xq.tap3)

@@ -30,12 +30,13 @@ xcompb inp inn tap tap ckb b_p b_n vsw 0 strongarm
 * Latch under test
 xlatch a_p a_n b_p b_n d db vsw 0 sr_latch
 
-* Loads: DAC unit switches, C_eld, logic input and 20 fF of wiring each
-xunit d db dacp dacn pbias nbias pcas ncas pd vdd 0 dac_unit
-vdacp dacp 0 0.4
-vdacn dacn 0 0.4
-cd d 0 35f
-cdb db 0 30f
+* Loads: retiming latch, logic input and 20 fF of wiring each
+xdacclock clk_logic pd ckr ckrb vsw 0 dac_clock
+xretime d db ckr ckrb q qb vsw 0 dac_latch
+cq q 0 45f
+cqb qb 0 45f
+cd d 0 25f
+cdb db 0 20f
 
 .control
 set num_threads=1

@@ -3,6 +3,7 @@ tourdwa integrator swing with a -3 dBFS sine
 .include $ROOT/spice/loop_filter.spice
 .include $ROOT/spice/channel.spice
 .include $ROOT/spice/quantizer.spice
+.include $ROOT/spice/pointer_cosim.spice
 .include $ROOT/spice/tourdwa.spice
 
 xdut vdd 0 inp inn vref clk pd dwa_en code0 code1 code2 tourdwa

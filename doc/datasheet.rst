@@ -6,7 +6,8 @@ receiver baseband on IHP SG13G2. It runs at 200 MS/s with a 5-level quantizer
 and resolves a 6.25 MHz band. The feedback DAC is linearised by time-interleaved
 reference data-weighted averaging: the pointer logic rotates the ladder taps that
 each comparator sees, and each comparator drives its own DAC unit through a NOR
-latch.
+latch and a retiming latch, which moves every unit edge at one clock phase
+after the slowest decision.
 
 Every figure below comes from schematic transistors in ngspice, with the kit's
 models, unless it says otherwise. The ladder and one quantizer channel are
@@ -43,7 +44,7 @@ Loop
 The loop filter has two active-RC integrators with feed-forward. OTA1 integrates
 the input current through R_in against the DAC and a small resonator current
 from V2. OTA2 integrates V1 through R2 and sums the feed-forward path through
-C_ff and the excess-loop-delay path through C_eld from the latched code lines.
+C_ff and the excess-loop-delay path through C_eld from the retimed unit lines.
 
 .. list-table::
    :header-rows: 1
@@ -64,8 +65,8 @@ C_ff and the excess-loop-delay path through C_eld from the latched code lines.
      - 0.71 pF
      - ks = 1.29
    * - C_eld
-     - 9.5 fF per code line
-     - k0 = 0.30 at 1.2 V
+     - 13.9 fF per unit line
+     - k0 = 0.44 at 1.2 V, for the loop delay of the retimed unit lines
    * - R_res
      - 125 kohm rppd
      - g = 0.02

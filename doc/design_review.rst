@@ -275,12 +275,16 @@ findings carry on the numbering above.
      - A retiming latch between each NOR latch and its DAC unit, opened by a
        clock delayed past the slowest decision, drives the units and C_eld,
        with C_eld at 13.9 fF (k0 of 0.44) for the loop delay of 0.17 to 0.40
-       of a period. In a trial top level ``make sine`` read 60.5 dB at tt
-       and 54.3 dB at ss_hot with TI-RDWA on, and the latch waits for the
-       full-scale error at ss_cold to be mended before it enters the top
-       level (``sine_sndr`` in the pending list). The NOR latch's unequal
+       of a period. It is in the top level. SINE_RF28 The NOR latch's unequal
        edges were measured and left as they are, because they cost only
        0.02 fC per transition.
      - ``dac_edge_spread``, ``retime_margin`` and ``retime_errors`` at the five
        corners; ``dac_transitions`` and ``decision_time`` in the records
        configuration; ``make sine`` (not yet run on the top level)
+   * - RF29
+     - With DWA_EN high the DC means sat nearer mid-scale: under rotation the
+       slowest comparator's unit mostly turns off, so units stayed on 0.3 ns
+       longer than their codes.
+     - blocks ``dc_transfer``
+     - Retiming latches in the top level.
+     - ``dc_transfer_fine``, ``unit_timing``

@@ -438,8 +438,9 @@ Third harmonic from the comparators' decision time under TI-RDWA
    of full scale against 2 %: the loop no longer idled on code 1 at -0.5 of
    full scale, so the DAC's -3.77 % full-scale error at ss_cold reached the
    mean codes. That error is mended by the cascoded mirrors below, and the
-   latches stay out until their retiming edge holds against the real V2
-   (``dac_retime_source`` in the pending list).
+   latches are now in the top level (the last entry). Their retiming edge has
+   not been shown to hold against the real V2 (``dac_retime_source`` in the
+   pending list).
 
 DAC mirrors trimmed by replica loops that settled too slowly
    The full-scale error of the DAC comes from its mirrors, which copy at drain
@@ -519,3 +520,26 @@ DC transfer at ss_cold hidden by the rotating pointer
    exactly 1.000 and 3.000, so the loop still idles at these inputs and the
    row shows a full-scale error only once it exceeds about one code in 64;
    ``full_scale`` remains the bench that measures the gain itself.
+
+DC transfer moved by the comparators' decision time under rotation
+   With DWA_EN high the DC means sat 1.5 to 3.4 codes in 64 nearer mid-scale
+   than the pin ideal at every corner (1.68 % of full scale at ff_hot in a
+   clean-clone CI run), and a review run at ss_hot with a 10 ps step read
+   2.62 % at +0.5 of full scale. The DC decks' 0.1 ns step does not resolve
+   the decisions, and the co-simulated pointer stops at a finer one, so
+   ``modulator_dc_fine`` runs at 10 ps with the pointer RTL synthesised onto
+   the kit's cells. On the circuit without retiming it read 1.84 % at ss_hot
+   in ``signoff sim`` (1.06 % with PD released at 5 ns through 100 ohm, or
+   without the 5 mV start input), so a single 64-clock window did not show
+   the review run's miss. The code lines of that run showed the cause: at
+   +0.5 of full scale, lines rose 1.06 ns after the clock (sigma 0.02 ns)
+   and fell 1.36 ns after it (sigma 0.12 ns), against 1.32 and 1.33 ns with
+   DWA_EN low. The comparator whose threshold lies next to V2 decides
+   slowest, and under rotation its unit is mostly the one that turns off, so
+   each unit stayed on about 0.3 ns longer than its codes and the DAC gave
+   0.06 of a code a clock more than the codes say. ``unit_timing``, the
+   units' on-time less the mean code, read 3.19 % of full scale on those
+   lines, and 0.05 % with DWA_EN low. The retiming latches (``dac_latch``,
+   ``dac_clock``) of the third-harmonic entry above now drive the units and
+   C_eld (13.9 fF, k0 of 0.44), so every unit edge sits at one clock phase
+   after the slowest decision. RESULT_FINE

@@ -44,15 +44,15 @@ xc2n g2n v2p cap_cmim w=22.03u l=22.03u m=1
 xcffp g2p v1p cap_cmim w=21.72u l=21.72u m=1
 xcffn g2n v1n cap_cmim w=21.72u l=21.72u m=1
 
-* C_eld 9.5 fF per code line, C_eld/C2 = 1/77 sets k0 = 0.30 at 1.2 V
-xce0p g2n d0 cap_cmim w=2.47u l=2.47u m=1
-xce0n g2p db0 cap_cmim w=2.47u l=2.47u m=1
-xce1p g2n d1 cap_cmim w=2.47u l=2.47u m=1
-xce1n g2p db1 cap_cmim w=2.47u l=2.47u m=1
-xce2p g2n d2 cap_cmim w=2.47u l=2.47u m=1
-xce2n g2p db2 cap_cmim w=2.47u l=2.47u m=1
-xce3p g2n d3 cap_cmim w=2.47u l=2.47u m=1
-xce3n g2p db3 cap_cmim w=2.47u l=2.47u m=1
+* C_eld 13.9 fF per unit line, C_eld/C2 = 1/52.5 sets k0 = 0.44 at 1.2 V
+xce0p g2n d0 cap_cmim w=3.02u l=3.02u m=1
+xce0n g2p db0 cap_cmim w=3.02u l=3.02u m=1
+xce1p g2n d1 cap_cmim w=3.02u l=3.02u m=1
+xce1n g2p db1 cap_cmim w=3.02u l=3.02u m=1
+xce2p g2n d2 cap_cmim w=3.02u l=3.02u m=1
+xce2n g2p db2 cap_cmim w=3.02u l=3.02u m=1
+xce3p g2n d3 cap_cmim w=3.02u l=3.02u m=1
+xce3n g2p db3 cap_cmim w=3.02u l=3.02u m=1
 
 .ends
 

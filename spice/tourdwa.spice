@@ -6,29 +6,29 @@
 xbias vref pd ib1 ib2 ilad pbias nbias pcas ncas vcm1 vdd vss bias
 
 * loop filter
-xfilter vinp vinn vgp vgn d0 db0 d1 db1 d2 db2 d3 db3 v2p v2n vcm1 vcmr ib1 ib2 pd vdd vss loop_filter
+xfilter vinp vinn vgp vgn q0 qb0 q1 qb1 q2 qb2 q3 qb3 v2p v2n vcm1 vcmr ib1 ib2 pd vdd vss loop_filter
 
 * feedback DAC, a high code pulls current out of vgp
-xdac0 d0 db0 vgn vgp pbias nbias pcas ncas pd vdd vss dac_unit
-xdac1 d1 db1 vgn vgp pbias nbias pcas ncas pd vdd vss dac_unit
-xdac2 d2 db2 vgn vgp pbias nbias pcas ncas pd vdd vss dac_unit
-xdac3 d3 db3 vgn vgp pbias nbias pcas ncas pd vdd vss dac_unit
+xdac0 q0 qb0 vgn vgp pbias nbias pcas ncas pd vdd vss dac_unit
+xdac1 q1 qb1 vgn vgp pbias nbias pcas ncas pd vdd vss dac_unit
+xdac2 q2 qb2 vgn vgp pbias nbias pcas ncas pd vdd vss dac_unit
+xdac3 q3 qb3 vgn vgp pbias nbias pcas ncas pd vdd vss dac_unit
+
+* retime every DAC edge at one clock phase after the slowest decision
+* The unit lines and C_eld then move at a delay that no overdrive changes.
+xdacclock clk_logic pd ckr ckrb vsw vss dac_clock
+xretime0 d0 db0 ckr ckrb q0 qb0 vsw vss dac_latch
+xretime1 d1 db1 ckr ckrb q1 qb1 vsw vss dac_latch
+xretime2 d2 db2 ckr ckrb q2 qb2 vsw vss dac_latch
+xretime3 d3 db3 ckr ckrb q3 qb3 vsw vss dac_latch
 
 * quantizer and clocks
 xquantizer v2p v2n ilad vcmr cka ckb lea leb pd sel0 sel1 sel2 sel3 d0 db0 d1 db1 d2 db2 d3 db3 vsw vss quantizer
 xclock clk pd cka ckb lea leb clk_logic vsw vdd vss clock_gen
 
-* pointer logic, co-simulated
-* The input bridges have no unknown band, because an edge through an unknown
-* state is two rising edges to the logic.
-* The output delay is the full logic budget from D to SEL_NEXT, so the
-* reference switches see the slowest logic that the timing allows.
-alogic_in [clk_logic pd dwa_en d0 d1 d2 d3] [lclk lpd len ld0 ld1 ld2 ld3] logic_input
-alogic [lclk lpd len ld0 ld1 ld2 ld3] [ls0 ls1 ls2 ls3 lc0 lc1 lc2] pointer_logic
-alogic_out [ls0 ls1 ls2 ls3 lc0 lc1 lc2] [sel0_drive sel1_drive sel2_drive sel3_drive code0 code1 code2] logic_output
-.model logic_input adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
-.model pointer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/pointer.vvp"] delay=1.5n
-.model logic_output dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p)
+* pointer logic: spice/pointer_cosim.spice co-simulates the RTL, and
+* build/logic/pointer_cells.spice is the same RTL on the kit's cells
+xlogic clk_logic pd d0 d1 d2 d3 dwa_en sel0 sel1 sel2 sel3 code0 code1 code2 vdd vss pointer
 
 * estimated wire loads on V2, the code lines and the DAC outputs
 cwv2p v2p vss 30f
@@ -41,18 +41,17 @@ cwdb0 db0 vss 20f
 cwdb1 db1 vss 20f
 cwdb2 db2 vss 20f
 cwdb3 db3 vss 20f
+cwq0 q0 vss 20f
+cwq1 q1 vss 20f
+cwq2 q2 vss 20f
+cwq3 q3 vss 20f
+cwqb0 qb0 vss 20f
+cwqb1 qb1 vss 20f
+cwqb2 qb2 vss 20f
+cwqb3 qb3 vss 20f
+cwckr ckr vss 30f
+cwckrb ckrb vss 30f
 cwgp vgp vss 40f
 cwgn vgn vss 40f
-
-* standard-cell output drive and pin loads
-rsel0 sel0_drive sel0 2k
-rsel1 sel1_drive sel1 2k
-rsel2 sel2_drive sel2 2k
-rsel3 sel3_drive sel3 2k
-cpin0 d0 vss 5f
-cpin1 d1 vss 5f
-cpin2 d2 vss 5f
-cpin3 d3 vss 5f
-cclk clk_logic vss 5f
 
 .ends

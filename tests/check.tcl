@@ -33,6 +33,7 @@ step "DC code measurement" {tclsh tests/dc_codes_test.tcl}
 step "spectrum measurement" {tclsh tests/spectrum_test.tcl}
 step "decision time measurement" {tclsh tests/decision_time_test.tcl}
 step "bench time report" {tclsh tests/bench_times_test.tcl}
+step "gate netlist writer" {tclsh tests/cells_to_spice_test.tcl}
 
 # start signoff on every configuration side by side
 proc collect {name channel} {

@@ -245,6 +245,101 @@ test command-line {the command line prints figures and fails on bad input} -body
     list [lindex [split $good \n] end] $bad [lindex [split $held \n] end]
 } -result {{rotation_errors = 0} 1 {pointer_errors = 0}}
 
+# a table whose differential unit lines (u0 to u3, from -vdd to +vdd) follow
+# the code lines' patterns with a rising and a falling delay after each clock
+# edge, each edge 20 ps long
+proc write_units {path patterns rise fall {input 0.0}} {
+    global period vdd
+    set channel [open $path w]
+    puts $channel "time v(clk) v(d0) v(d1) v(d2) v(d3) v(u0) v(u1) v(u2) v(u3) v(vin)"
+    set previous {0 0 0 0}
+    set k 0
+    foreach pattern [concat $patterns [list {0 0 0 0} {0 0 0 0}]] {
+        set start [expr {$k * $period}]
+        set times [list 0.0 0.05e-9 0.49e-9 0.51e-9 2.5e-9 2.55e-9 4.9e-9]
+        foreach delay [list $rise $fall] { lappend times [expr {$delay - 10e-12}] [expr {$delay + 10e-12}] }
+        foreach offset [lsort -real -unique $times] {
+            set clock [expr {$offset < 0.05e-9 ? $offset / 0.05e-9 : ($offset <= 2.5e-9 ? 1.0 : max(0.0, 1.0 - ($offset - 2.5e-9) / 0.05e-9))}]
+            set row [list [expr {$start + $offset}] [expr {$clock * $vdd}]]
+            foreach old $previous new $pattern {
+                set x [expr {min(1.0, max(0.0, ($offset - 0.49e-9) / 0.02e-9))}]
+                lappend row [expr {($old + ($new - $old) * $x) * $vdd}]
+            }
+            foreach old $previous new $pattern {
+                set delay [expr {$new > $old ? $rise : $fall}]
+                set x [expr {min(1.0, max(0.0, ($offset - $delay + 10e-12) / 20e-12))}]
+                lappend row [expr {(2.0 * ($old + ($new - $old) * $x) - 1.0) * $vdd}]
+            }
+            lappend row $input
+            puts $channel $row
+        }
+        set previous $pattern
+        incr k
+    }
+    close $channel
+}
+
+proc timing_of {path step} {
+    lassign [dc_codes::read_table $path] names rows
+    return [format %.3f [dc_codes::unit_timing $names $rows [dc_codes::patterns $names $rows] [dc_codes::number $step]]]
+}
+
+# code 3 under rotation turns one unit on and one off at every clock
+set rotating_three [rotating [concat [repeat_code 0 4] [repeat_code 3 110]]]
+
+test timing-equal {equal rising and falling delays give no timing error} -body {
+    write_units $data $rotating_three 1.0e-9 1.0e-9
+    timing_of $data 20n
+} -result {0.000}
+
+test timing-late-fall {units off 0.3 ns after they come on, one pair a clock, read +3 %} -body {
+    write_units $data $rotating_three 1.0e-9 1.3e-9
+    timing_of $data 20n
+} -result {3.000}
+
+test timing-late-rise {the same edges swapped read -3 %} -body {
+    write_units $data $rotating_three 1.3e-9 1.0e-9
+    timing_of $data 20n
+} -result {-3.000}
+
+test timing-common-delay {a delay common to every edge does not count} -body {
+    write_units $data $rotating_three 2.2e-9 2.2e-9
+    timing_of $data 20n
+} -result {0.000}
+
+test timing-held {held units switch rarely, so unequal edges cost little} -body {
+    set codes [concat [repeat_code 0 4] [lrepeat 55 3 2]]
+    set patterns {}
+    foreach code $codes { lappend patterns [lrange [concat [lrepeat $code 1] {0 0 0 0}] 0 3] }
+    write_units $data $patterns 1.0e-9 1.3e-9
+    timing_of $data 20n
+} -result {1.500}
+
+test timing-figures {pins mode prints the unit timing beside the codes} -body {
+    write_units $data $rotating_three 1.0e-9 1.3e-9 0.3
+    set f [dc_codes::figures $data {20n:3} 0.6]
+    list [dict get $f error_pct] [dict get $f unit_timing_code3_pct] [dict get $f unit_timing_pct]
+} -result {0.0000 3.0000 3.0000}
+
+test timing-missing-units {a table without unit lines gives no timing} -body {
+    write_codes $data [rotating [concat [repeat_code 0 4] [repeat_code 3 110]]]
+    lassign [dc_codes::read_table $data] names rows
+    dc_codes::unit_timing $names $rows [dc_codes::patterns $names $rows] 20e-9
+} -returnCodes error -result {no column u0}
+
+test timing-short {a window whose last unit edges lie past the data fails} -body {
+    # the window's last clock edge is at 500 ns; keep the data to 500.5 ns
+    write_units $data [rotating [concat [repeat_code 0 4] [repeat_code 3 95]]] 1.0e-9 1.3e-9
+    set channel [open $data r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    set channel [open $data w]
+    puts $channel [lindex $lines 0]
+    foreach line [lrange $lines 1 end] { if {[lindex $line 0] <= 500.5e-9} { puts $channel $line } }
+    close $channel
+    timing_of $data 20n
+} -returnCodes error -match glob -result {*does not lie inside the data}
+
 file delete $data
 set failed $tcltest::numTests(Failed)
 set passed $tcltest::numTests(Passed)

@@ -5,8 +5,8 @@ baseband of a low-IF receiver on IHP SG13G2. It samples at 200 MS/s and resolves
 6.25 MHz band (oversampling ratio 16) with a 5-level quantizer. Its feedback DAC is
 linearised by time-interleaved reference data-weighted averaging (TI-RDWA): instead
 of rotating DAC units, a pointer rotates the ladder taps that the comparators see,
-so each comparator drives its own DAC unit through one latch and no logic sits in
-the loop. Two half-rate quantizer channels alternate, and each channel's references
+so each comparator drives its own DAC unit through its NOR latch and a
+retiming latch, and no logic sits in the loop. Two half-rate quantizer channels alternate, and each channel's references
 settle while its comparators sit in reset. The technique comes from "A 5GS/s 156MHz
 BW 70dB DR Continuous-Time Sigma-Delta Modulator with Time-Interleaved Reference
 Data-Weighted Averaging" (section "CT ΣΔ TI-RDWA ADC Architecture").
@@ -17,16 +17,16 @@ Data-Weighted Averaging" (section "CT ΣΔ TI-RDWA ADC Architecture").
                 │  C1          │  C_ff   │  C2                   │              │
                 │              └───||────┤  CMFB ref = ladder    │              │
                 ├── R_res from V2        │  centre               │              │
-                │                        └── C_eld from D[3:0]   │              │
+                │                        └── C_eld from Q[3:0]   │              │
         DAC ────┘  4 units of 10 uA                ladder (rppd, 4 taps, 200 uA)│
          ▲                                           │              │           │
          │                                       channel A      channel B       │
          │                                      4 StrongARM    4 StrongARM ─────┘
          │                                      4x4 switches   4x4 switches
-         └──── D[3:0] ◄── 4 merged NOR latches ◄─────┴──────────────┘
-                  └──► pointer logic ── SEL_NEXT[3:0] ──► select latches
+         └─ Q ◄ retiming latches ◄ D ◄ NOR latches ◄─┴──────────────┘
+                                   └──► pointer logic ── SEL_NEXT[3:0] ──► select latches
  VREF ──► bias (VREF across R_ref) ──► amplifier, DAC and ladder currents
- CLK  ──► clock generator ──► CKA, CKB, latch enables, logic clock
+ CLK  ──► clock generator ──► CKA, CKB, latch enables, logic clock ──► retiming clock
 ```
 
 ## Results
@@ -143,13 +143,13 @@ the smaller comparator input pairs. The two misses above are listed in
 ## Set-up and use
 
 You need the machine's EDA tools (ngspice 45 with the Icarus co-simulation shim,
-xschem, Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT`) and `signoff`, the
-project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff` is
+xschem, Icarus Verilog, Yosys, tclsh with tcllib, the IHP SG13G2 kit under
+`PDK_ROOT`) and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff` is
 signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make run` | Builds the netlists and the co-simulated pointer, then runs the whole modulator at the typical corner and prints its figures. |
+| `make run` | Builds the netlists and both forms of the pointer, then runs the whole modulator at the typical corner and prints its figures. |
 | `make test` | What CI runs: the unit tests, `signoff run` on every configuration in `signoff/`, each bench's time, and the pending list. |
 
 `make netlists` turns every xschem leaf into `build/netlist/CELL.spice`, and
@@ -166,20 +166,25 @@ and in the datasheet.
 `signoff sim signoff/tourdwa.toml BENCH --corner tt` runs one bench at one corner
 while you design.
 
-Run the top level with the co-simulated pointer as the DC decks run it, with
-the options of `signoff/tourdwa.toml` and the 0.1 ns step of
-`benches/dc_body.spice`. The co-simulated pointer cannot take back a time
-step that ngspice rejects, and with a 10 ps maximum step (reltol tightened to
-1e-4) the top level was seen to stop with 'timestep too small' at ss_hot.
+The top level takes the pointer logic as subcircuit `pointer` in one of two
+forms. `spice/pointer_cosim.spice` co-simulates the RTL in Icarus, with the
+full 1.5 ns logic budget as its delay; `make logic` also synthesises the same
+RTL with Yosys onto the kit's standard cells (slow library) and writes it as
+`build/logic/pointer_cells.spice` (`rtl/cells_to_spice.tcl`). The DC decks at
+the 0.1 ns step of `benches/dc_body.spice`, the start-up, power-down and sine
+decks take the co-simulated form. The co-simulated pointer cannot take back a
+time step that ngspice rejects, and at a 10 ps maximum step the top level was
+seen to stop with 'timestep too small' at ss_hot, so `modulator_dc_fine`, which
+runs at 10 ps, takes the pointer on the kit's cells.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | Leaf cells: `ota`, `bias`, `dac_unit`, `strongarm`, `sr_latch`, `ref_switch`, `ladder`, `clock_gen`, and the DAC retiming latch and its clock (`dac_latch`, `dac_clock`), which are not in the top level yet |
-| `spice/` | Levels above the leaves: `loop_filter`, `channel`, `quantizer`, `tourdwa` |
+| `xschem/` | Leaf cells: `ota`, `bias`, `dac_unit`, `strongarm`, `sr_latch`, `ref_switch`, `ladder`, `clock_gen`, and the DAC retiming latch and its clock (`dac_latch`, `dac_clock`) |
+| `spice/` | Levels above the leaves: `loop_filter`, `channel`, `quantizer`, `tourdwa`, and the co-simulated form of the pointer (`pointer_cosim`) |
 | `layout/` | Magic Tcl scripts of the drawn channel and ladder, their procedures, the GDS post-processing and the picture scripts |
-| `rtl/` | Pointer logic in SystemVerilog and its co-simulation wrapper |
+| `rtl/` | Pointer logic in SystemVerilog, its co-simulation wrapper, and the writer of its gate netlist as SPICE |
 | `benches/` | ngspice testbenches and the DC code measurement |
 | `signoff/` | `tourdwa.toml` (the specification's rows, with the locked limits), `blocks.toml` (block checks of this design), `channel.toml` and `ladder.toml` (the drawn blocks), `pending` |
 | `records/` | Configurations of the runs too long for CI (`make swing`, `make crossed`, `make sine`) and of the DAC and decision-time benches |
