@@ -186,23 +186,32 @@ several.
      - Limit
      - Where
    * - DC transfer error, 0, -0.5, +0.5 of full scale
-     - 0.89 % of full scale
+     - 0.67 % of full scale
      - 2 %
      - tt
    * - DC transfer error over the corners, DWA_EN high
-     - 0.89 % (tt) to 1.68 % (ff_hot)
+     - 0.13 % (ff_cold) to 0.69 % (ss_cold)
      - 2 %
      - all five
+   * - DC transfer error at +0.5 of full scale, 10 ps step, pointer on the
+       kit's cells
+     - 0.50 % of full scale
+     - 2 %
+     - ss_hot
+   * - DAC units' mean on-time less the mean code, same run
+     - 0.002 % of full scale (1.88 % before the retiming latches)
+     - 0.5 %
+     - ss_hot
    * - DC transfer error, DWA_EN low, -0.5 and +0.5 of full scale
      - 0.69 % of full scale
      - 2 %
      - ss_cold
    * - Pointer rotation errors in the DC runs
-     - 1 (ff_cold), 0 (tt, ss_hot, ss_cold, ff_hot)
      - 0
-     - not met
+     - 0
+     - all five
    * - Supply power at 200 MS/s
-     - 5.88 mW
+     - 5.98 mW
      - 13 mW
      - tt
    * - Power-down current, clock stopped, logic pins included, once the
@@ -213,7 +222,7 @@ several.
      - 5 uA
      - ff_hot
    * - Reference error at the sampling edge and through the decision, extracted channel and ladder
-     - 0.241 LSB (0.241 LSB at ss_cold)
+     - 0.236 LSB (0.237 LSB at ss_cold)
      - 0.25 LSB
      - ss_hot
    * - Bias currents 0.5 us after power-down release
@@ -253,8 +262,8 @@ several.
      - 3 mW, 600 MHz
      - tt
    * - Loop coefficients first, kd, ks, k0, g
-     - 1.003, 0.796, 1.285, 0.298, 0.0197
-     - within 3 % of 1, 0.80, 1.29, 0.30, 0.02
+     - 1.003, 0.796, 1.285, 0.442, 0.0197
+     - within 3 % of 1, 0.80, 1.29, 0.44, 0.02
      - tt
    * - Reference switch on-resistance
      - 2.60 kohm
@@ -359,21 +368,15 @@ output trims were derived again from the extracted thresholds.
 Known limitations
 -----------------
 
-With DWA_EN high the DC transfer reads 1.68 % of full scale at ff_hot and
-1.65 % at ss_cold against 2 %, with the mean codes 2 to 3 codes in 64 nearer
-mid-scale than the ideal at every corner, while the full scale sits within
-0.43 % of its design value. With DWA_EN low the same inputs read 0.12 % at
-ff_hot (``signoff sim`` of ``modulator_dc_nodwa``) and 0.69 % at ss_cold (the
-CI run). The cause was not traced. The DAC full scale spreads with a sigma of
-1.57 % in mismatch. The reference error at ss_hot and ss_cold sits within
-0.01 LSB of its limit once the NOR latch's delay is counted, because a
-comparator at 5 % overdrive and its latch take up to 1.3 ns (ss_hot) and
-1.6 ns (ss_cold) to settle a code line, against the plan's 0.5 ns. Each DAC
+The DAC full scale spreads with a sigma of 1.57 % in mismatch. The reference
+error at ss_hot and ss_cold sits within 0.014 LSB of its limit once the NOR
+latch's delay is counted, because a comparator at 5 % overdrive and its latch
+take up to 1.3 ns (ss_hot) and 1.6 ns (ss_cold) to settle a code line,
+against the plan's 0.5 ns. Each DAC unit edge sits at the retiming clock's
+phase, except after a decision that outlasts it (under about 0.5 mV of
+overdrive at ss_hot, from the ``decision_time`` record); such an
 edge follows that decision time, which the model must assess once it is
 built. At ff_cold V2 swings beyond OTA2's linear range with a -3 dBFS sine.
-The DC run at ff_cold counts one rotation error. The ones traced in an
-earlier run at ff_cold came from a select line that the co-simulated pointer
-left high after its outputs stepped through partial counts; this one was not
-traced. At the crossed corners the OTA tail headroom reads 34 mV at ss_fastrc_cold
+At the crossed corners the OTA tail headroom reads 34 mV at ss_fastrc_cold
 and the thresholds 6.9 % at ff_slowrc_hot (see the README). These items are
 on the pending list.

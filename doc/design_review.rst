@@ -254,9 +254,10 @@ findings carry on the numbering above.
        rejects, so after a rejected step the logic has run ahead of the
        circuit. Three rotation errors at ff_cold were not traced.
      - corrupts one corner's DC figure
-     - Not mended yet.
-     - ``modulator_dc`` rotation errors at the five corners
-       (``rotation_errors`` in the pending list)
+     - Not mended in the co-simulation. ``modulator_dc_fine`` takes the
+       pointer RTL on the kit's cells, which ngspice rolls back with the rest.
+     - ``modulator_dc`` and ``modulator_dc_fine`` rotation errors (none in
+       the last CI run)
    * - RF27
      - With a -3 dBFS sine at ff_cold, V2 reaches 19 mV above ground, outside
        OTA2's linear swing.
@@ -275,12 +276,14 @@ findings carry on the numbering above.
      - A retiming latch between each NOR latch and its DAC unit, opened by a
        clock delayed past the slowest decision, drives the units and C_eld,
        with C_eld at 13.9 fF (k0 of 0.44) for the loop delay of 0.17 to 0.40
-       of a period. It is in the top level. SINE_RF28 The NOR latch's unequal
+       of a period. It is in the top level, where the sine record at ss_hot
+       read 55.96 dB with a third harmonic of -67.5 dBc. The NOR latch's unequal
        edges were measured and left as they are, because they cost only
        0.02 fC per transition.
      - ``dac_edge_spread``, ``retime_margin`` and ``retime_errors`` at the five
        corners; ``dac_transitions`` and ``decision_time`` in the records
-       configuration; ``make sine`` (not yet run on the top level)
+       configuration; the sine record at ss_hot (tt and TI-RDWA off not yet
+       run on this top level)
    * - RF29
      - With DWA_EN high the DC means sat nearer mid-scale: under rotation the
        slowest comparator's unit mostly turns off, so units stayed on 0.3 ns

@@ -536,10 +536,15 @@ DC transfer moved by the comparators' decision time under rotation
    and fell 1.36 ns after it (sigma 0.12 ns), against 1.32 and 1.33 ns with
    DWA_EN low. The comparator whose threshold lies next to V2 decides
    slowest, and under rotation its unit is mostly the one that turns off, so
-   each unit stayed on about 0.3 ns longer than its codes and the DAC gave
-   0.06 of a code a clock more than the codes say. ``unit_timing``, the
-   units' on-time less the mean code, read 3.19 % of full scale on those
-   lines, and 0.05 % with DWA_EN low. The retiming latches (``dac_latch``,
+   each unit stayed on longer than its codes. ``unit_timing``, the units'
+   on-time less the mean code, with each unit taken as on while its two
+   steering lines read positive, gave 1.88 % of full scale in the same deck
+   (``signoff sim`` at ss_hot), against its own limit of 0.5 %, so that row
+   shows the fault where one window of codes does not. With DWA_EN low the
+   code line alone read 0.05 %. The retiming latches (``dac_latch``,
    ``dac_clock``) of the third-harmonic entry above now drive the units and
    C_eld (13.9 fF, k0 of 0.44), so every unit edge sits at one clock phase
-   after the slowest decision. RESULT_FINE
+   after the slowest decision. In the clean-clone CI run that followed,
+   ``modulator_dc_fine`` read 0.50 % (mean code 3.000 against 2.990) and
+   ``unit_timing`` 0.002 %, and the 0.1 ns DC deck read 0.13 to 0.69 % over
+   the five corners with no rotation error.

@@ -37,22 +37,27 @@ built yet. The ladder and one quantizer channel are drawn, and every bench
 that contains them simulates their extraction (capacitance only) inside
 schematic transistors of the other blocks.
 
-All figures in this table come from one clean-clone `bash .ci/run` of this
-revision, with `reltol=1e-3 method=gear xtrtol=5 klu` for the whole circuit
+All figures in this table come from one clean-clone `bash .ci/run` of the
+revision that put the retiming latches into the top level, with
+`reltol=1e-3 method=gear xtrtol=5 klu` for the whole circuit
 (`signoff/tourdwa.toml`) and `reltol=1e-3 method=gear xtrtol=3` for the block
 configurations. A figure with a corner is the worst over the corners that its
-row names. That run took 22.9 minutes on 8 cores with nothing else running,
-and its bench times add up to 117 minutes (fault reruns included). Each DC
-deck took 13 to 18 minutes.
+row names. That run took 65 minutes on 8 cores with three other simulations
+running beside it, and its bench times add up to 220 minutes (fault reruns
+included). Each DC deck at the 0.1 ns step took 13 to 27 minutes, and
+`modulator_dc_fine` 44 minutes; it started only once a DC deck had finished,
+and now starts first.
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
-| function_typical | 2 % FS | 0.89 % (mean codes 2.000, 1.031, 2.969 against 2, 1.013, 2.987 from the pins) | tt | met |
-| dc_transfer | 2 % FS | 1.68 % at ff_hot; 0.89 % tt, 1.06 % ss_hot, 1.65 % ss_cold, 1.44 % ff_cold | all five | met, thin margin (`dc_transfer_margin` in the pending list) |
-| dc_transfer_nodwa (own row, DWA_EN low) | 2 % FS | 0.69 % (mean codes 1.000 and 3.000 against 1.014 and 2.986 from the pins) | ss_cold | met |
-| rotation errors in the DC runs | 0 | 1 at ff_cold, 0 at the other four | all five | listed, pending |
-| power | 13 mW | 5.88 mW | tt | met |
-| reference_settling | 0.25 LSB | 0.241 LSB, extracted channel and ladder | ss_hot | met |
+| function_typical | 2 % FS | 0.67 % (mean codes 2.000, 1.016, 3.000 against 2, 1.013, 2.987 from the pins) | tt | met |
+| dc_transfer | 2 % FS | 0.69 % at ss_cold; 0.67 % tt, 0.28 % ss_hot, 0.66 % ff_hot, 0.13 % ff_cold | all five | met |
+| dc_transfer_fine (own row, 10 ps step, pointer on the kit's cells) | 2 % FS | 0.50 % at +0.5 FS (mean code 3.000 against 2.990) | ss_hot | met |
+| unit_timing (own row, same run) | 0.5 % FS | 0.002 % (1.88 % on the circuit before the retiming latches, `signoff sim`) | ss_hot | met |
+| dc_transfer_nodwa (own row, DWA_EN low) | 2 % FS | 0.69 % (mean codes 1.000 and 3.000 against 1.014 and 2.986 from the pins) | ss_cold | met, with the loop idling on codes 1 and 3 |
+| rotation errors in the DC runs | 0 | 0 | all five, and the 10 ps deck at ss_hot | met |
+| power | 13 mW | 5.98 mW | tt | met |
+| reference_settling | 0.25 LSB | 0.236 LSB, extracted channel and ladder | ss_hot | met |
 | startup_bias | 5 % | 0.006 % | ss_cold | met |
 | startup_codes | 0 end codes | 0 | ss_cold | met |
 | powerdown_current | 5 uA | 0.91 uA, the logic's select lines included, once the clock generator's switched supply has decayed; entered from a running state with the clock stopped low, the input pins first draw current from the input source for some microseconds | ff_hot | met |
@@ -63,21 +68,38 @@ deck took 13 to 18 minutes.
 | bias_regulation (own row) | 1.5 mV | 0.55 mV | all five | met |
 | logic_reset | 0 unknown outputs | 0 | Icarus | met |
 | model_agreement | 1.5 % FS | | | model not built, pending |
-| model_sndr, model_sfdr | 52 dB, 66 dB | model not built; the transistor circuit already misses both, with 44.7 dB SNDR at tt and 39.0 dB at ss_hot and a third harmonic of -45 and -40 dBc (review run of the previous top level, see Sine) | | pending |
+| model_sndr, model_sfdr | 52 dB, 66 dB | model not built; on transistors the sine record at ss_hot reads 55.96 dB SNDR and 61.0 dB SFDR, the SFDR set by the noise of a 1024-point record (see Sine) | | pending |
 | logic_bench and the flow's timing rows | | | | not built, pending |
 
 The DC deck takes the inputs in the order 0, -0.5 and +0.5 of full scale, each
 for 32 settling clocks and 64 measured ones, so that the DAC units cancel
 while their bias settles after power-down release. Power in the DC runs is
-3.85 mW at ss_hot, 5.00 mW at ss_cold, 6.77 mW at ff_hot and 8.91 mW at
-ff_cold. The rotation errors that were traced in an earlier run at ff_cold
-came from a select line that the co-simulated logic left high after its
-outputs stepped through partial counts, not from the comparators (see
-`doc/failures.rst`); the one of this run was not traced. The reference
-figure counts each decision where the NOR latch's code line holds it, and the
-select lines move 1.5 ns of logic after the slowest one; a comparator at 5 %
-overdrive and its latch take up to 1.29 ns there, so the figure sits 0.009 LSB
-under its limit (0.241 LSB at ss_cold in `signoff/blocks.toml`).
+3.93 mW at ss_hot, 5.08 mW at ss_cold, 6.89 mW at ff_hot and 9.04 mW at
+ff_cold. Earlier runs counted rotation errors at ff_cold, traced once to a
+select line that the co-simulated logic left high after its outputs stepped
+through partial counts (see `doc/failures.rst`); this run counts none. The
+reference figure counts each decision where the NOR latch's code line holds
+it, and the select lines move 1.5 ns of logic after the slowest one; a
+comparator at 5 % overdrive and its latch take up to 1.29 ns there, so the
+figure sits 0.014 LSB under its limit (0.237 LSB at ss_cold in
+`signoff/blocks.toml`).
+
+`modulator_dc_fine` runs the same top level at a 10 ps maximum step, which
+resolves the comparators' decision times, with the pointer RTL on the kit's
+cells (see Set-up and use). It holds the input at zero for 500 ns after PD
+release and then at +0.5 of full scale for 96 clocks, at ss_hot. Besides the
+mean code it reads `unit_timing`: the mean number of DAC units on over the 64
+measured clocks, each unit taken as on while its two steering lines read
+positive, less the mean code, with the window placed at the median delay of
+the unit edges so that a delay common to every edge does not count. Each
+unit line of this top level comes from a retiming latch, so every edge sits
+at one clock phase after the slowest decision. Before the retiming latches,
+each unit followed its own comparator's decision, and under rotation the
+unit of the comparator that decides slowest is mostly the one that turns off,
+so the units stayed on longer than their codes: the same deck read
+`unit_timing` at 1.88 % and the mean code at 1.84 % of full scale there
+(`signoff sim` at ss_hot), and the 0.1 ns DC deck read 1.68 % at ff_hot and
+1.65 % at ss_cold in CI.
 
 The second DC deck, `modulator_dc_nodwa`, holds DWA_EN low, so the pointer
 stays at 0. It holds the input at zero for 500 ns after PD release and then at
@@ -93,18 +115,19 @@ prints.
 
 ### Sine
 
-No sine has been run through this top level with `make sine`. A review run
-of the previous top level, whose DAC mirrors had no cascodes, read an SNDR of
-44.7 dB at tt and 39.0 dB at ss_hot with TI-RDWA on,
-from a third harmonic that the comparators' decision time puts on the DAC
-edges under rotation (see `doc/failures.rst`). Retiming latches between the
-NOR latches and the DAC units (`dac_latch`, `dac_clock`), tried in the top
-level, gave 54.3 dB at ss_hot in `make sine` with TI-RDWA on (56.3 dB with it
-off) and 60.5 dB at tt (61.1 dB with it off), schematic transistors with the extracted channel
-and ladder, also on the previous DAC mirrors. They are not in the top level
-yet, because their retiming edge has not been shown to hold against the real
-V2 at every corner (`dac_retime_source` in the pending list). The pending
-list's `sine_sndr` row gives the figures.
+The sine record at ss_hot with TI-RDWA on (`signoff sim records/sine.toml sine
+--corner ss_hot`, one of the four runs of `make sine`) read an SNDR of
+55.96 dB on this top level, with an SNR without harmonics of 57.02 dB, a
+second harmonic of -74.3 dBc, a third of -67.5 dBc and an SFDR of 61.0 dB,
+the SFDR set by the largest noise bin (-61.0 dBc) of the 1024-point record
+(schematic transistors with the extracted channel and ladder, -3 dBFS at
+1.367 MHz). The runs at tt and with TI-RDWA off were not run on this top
+level. A review run of the top level before the retiming latches, whose DAC
+mirrors had no cascodes, read 44.7 dB at tt and 39.0 dB at ss_hot with
+TI-RDWA on, from a third harmonic of -45 and -40 dBc that the comparators'
+decision time put on the DAC edges under rotation (see `doc/failures.rst`).
+The retiming edge has not been shown to hold against the real V2 at every
+corner (`dac_retime_source` in the pending list).
 
 ### Crossed corners
 
