@@ -307,6 +307,20 @@ OTA1's input offset sits 7 % under its limit and the tail headroom at ss_cold
 0.169 % and 58.8 mV; which of the bias block's changes moved them was not
 run apart.
 
+Sine
+----
+
+The sine records with TI-RDWA on (``signoff sim records/sine.toml sine``,
+two of the four runs of ``make sine``, not part of CI) put a -3 dBFS sine at
+1.367 MHz through the whole modulator and read a 1024-point Hann record of
+the unit lines. At tt they read an SNDR of 60.48 dB, a second harmonic of
+-72.9 dBc and a third of -81.6 dBc; at ss_hot 55.96 dB, -74.3 dBc and
+-67.5 dBc. The largest other bin in the band is a noise bin in both (SFDR
+66.65 and 61.0 dB). The runs with TI-RDWA off were not run on this top
+level.
+
+.. image:: sine_spectrum.png
+
 Integrator swing
 ----------------
 

@@ -276,13 +276,14 @@ findings carry on the numbering above.
      - A retiming latch between each NOR latch and its DAC unit, opened by a
        clock delayed past the slowest decision, drives the units and C_eld,
        with C_eld at 13.9 fF (k0 of 0.44) for the loop delay of 0.17 to 0.40
-       of a period. It is in the top level, where the sine record at ss_hot
-       read 55.96 dB with a third harmonic of -67.5 dBc. The NOR latch's unequal
+       of a period. It is in the top level, where the sine records read
+       60.48 dB at tt and 55.96 dB at ss_hot with third harmonics of -81.6 and
+       -67.5 dBc. The NOR latch's unequal
        edges were measured and left as they are, because they cost only
        0.02 fC per transition.
      - ``dac_edge_spread``, ``retime_margin`` and ``retime_errors`` at the five
        corners; ``dac_transitions`` and ``decision_time`` in the records
-       configuration; the sine record at ss_hot (tt and TI-RDWA off not yet
+       configuration; the sine records at tt and ss_hot (TI-RDWA off not yet
        run on this top level)
    * - RF29
      - With DWA_EN high the DC means sat nearer mid-scale: under rotation the

@@ -45,8 +45,8 @@ configurations. A figure with a corner is the worst over the corners that its
 row names. That run took 65 minutes on 8 cores with three other simulations
 running beside it, and its bench times add up to 220 minutes (fault reruns
 included). Each DC deck at the 0.1 ns step took 13 to 27 minutes, and
-`modulator_dc_fine` 44 minutes; it started only once a DC deck had finished,
-and now starts first.
+`modulator_dc_fine` 44 minutes; signoff started it only once a DC deck had
+finished, so it sets the wall time.
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
@@ -68,7 +68,7 @@ and now starts first.
 | bias_regulation (own row) | 1.5 mV | 0.55 mV | all five | met |
 | logic_reset | 0 unknown outputs | 0 | Icarus | met |
 | model_agreement | 1.5 % FS | | | model not built, pending |
-| model_sndr, model_sfdr | 52 dB, 66 dB | model not built; on transistors the sine record at ss_hot reads 55.96 dB SNDR and 61.0 dB SFDR, the SFDR set by the noise of a 1024-point record (see Sine) | | pending |
+| model_sndr, model_sfdr | 52 dB, 66 dB | model not built; on transistors the sine records read 60.48 dB SNDR and 66.65 dB SFDR at tt and 55.96 dB and 61.0 dB at ss_hot, each SFDR set by the noise of a 1024-point record (see Sine) | | pending |
 | logic_bench and the flow's timing rows | | | | not built, pending |
 
 The DC deck takes the inputs in the order 0, -0.5 and +0.5 of full scale, each
@@ -115,19 +115,25 @@ prints.
 
 ### Sine
 
-The sine record at ss_hot with TI-RDWA on (`signoff sim records/sine.toml sine
---corner ss_hot`, one of the four runs of `make sine`) read an SNDR of
-55.96 dB on this top level, with an SNR without harmonics of 57.02 dB, a
-second harmonic of -74.3 dBc, a third of -67.5 dBc and an SFDR of 61.0 dB,
-the SFDR set by the largest noise bin (-61.0 dBc) of the 1024-point record
-(schematic transistors with the extracted channel and ladder, -3 dBFS at
-1.367 MHz). The runs at tt and with TI-RDWA off were not run on this top
-level. A review run of the top level before the retiming latches, whose DAC
-mirrors had no cascodes, read 44.7 dB at tt and 39.0 dB at ss_hot with
-TI-RDWA on, from a third harmonic of -45 and -40 dBc that the comparators'
-decision time put on the DAC edges under rotation (see `doc/failures.rst`).
-The retiming edge has not been shown to hold against the real V2 at every
-corner (`dac_retime_source` in the pending list).
+The sine records with TI-RDWA on (`signoff sim records/sine.toml sine
+--corner C`, two of the four runs of `make sine`) read on this top level,
+schematic transistors with the extracted channel and ladder, -3 dBFS at
+1.367 MHz, 1024-point Hann record:
+
+| Corner | SNDR | SNR without harmonics | HD2 | HD3 | SFDR (largest other bin) |
+|---|---|---|---|---|---|
+| tt | 60.48 dB | 61.74 dB | -72.9 dBc | -81.6 dBc | 66.65 dB (a noise bin) |
+| ss_hot | 55.96 dB | 57.02 dB | -74.3 dBc | -67.5 dBc | 61.0 dB (a noise bin) |
+
+The runs with TI-RDWA off were not run on this top level. A review run of
+the top level before the retiming latches, whose DAC mirrors had no
+cascodes, read 44.7 dB at tt and 39.0 dB at ss_hot with TI-RDWA on, from a
+third harmonic of -45 and -40 dBc that the comparators' decision time put on
+the DAC edges under rotation (see `doc/failures.rst`). The retiming edge has
+not been shown to hold against the real V2 at every corner
+(`dac_retime_source` in the pending list).
+
+![Spectrum of the sine record at tt with TI-RDWA on](doc/sine_spectrum.png)
 
 ### Crossed corners
 
